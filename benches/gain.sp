@@ -1,0 +1,47 @@
+* gain: closed-loop gain error from held full-scale inputs, read at the sampling instant
+.include $ROOT/ip/ota.sp
+.include $ROOT/ip/bagstack.sp
+.include $ROOT/benches/include/supplies.sp
+VDDA vdda 0 {vdd}
+.include $ROOT/benches/include/clocks.sp
+
+VHOLD hold 0 0
+VTM0 tm0 0 0
+VTM1 tm1 0 0
+VPRE pre 0 0
+
+* INPUT, +0.25 V differential for six clocks, then -0.25 V for six
+VINP inps 0 pwl(0 {vdd/2+0.125} 1150n {vdd/2+0.125} 1151n {vdd/2-0.125})
+VINN inns 0 pwl(0 {vdd/2-0.125} 1150n {vdd/2-0.125} 1151n {vdd/2+0.125})
+RINP inps inp 50
+RINN inns inn 50
+
+xdut vdda 0 vddl inp inn outp outn vocm iref ph1 ph1e ph2 hold tm0 tm1 pre atb0 atb1 bagstack
+
+* START SETTLED (design review R6)
+.param ctrl0 = {vdd-1.3}
+.ic v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.ctrl)={ctrl0}
+
+.control
+save v(outp) v(outn) v(vocm) v(inp) v(inn) v(xdut.vcmref)
+op
+let ctrlref = v(xdut.vcmref)
+alterparam ctrl0 = $&ctrlref
+reset
+tran 2n 2.4u
+let vod = v(outp) - v(outn)
+let vid = v(inp) - v(inn)
+let vcm = (v(outp) + v(outn))/2
+meas tran vod_plus find vod at=1197.4n
+meas tran vod_minus find vod at=2397.4n
+meas tran vid_plus find vid at=1000n
+meas tran vid_minus find vid at=2200n
+meas tran vcm_read find vcm at=2397.4n
+meas tran vocm_read find v(vocm) at=2397.4n
+let gain = (vod_plus - vod_minus)/(vid_plus - vid_minus)
+let err_pct = 100*(gain/4 - 1)
+let cm_err_mv = 1000*abs(vcm_read - vocm_read)
+echo "err_pct = $&err_pct"
+echo "cm_err_mv = $&cm_err_mv"
+.endc
+.end

@@ -1,0 +1,135 @@
+* loop: differential and common-mode loop gain with the switches frozen in the amplify phase
+.include $ROOT/ip/ota.sp
+.include $ROOT/benches/include/supplies.sp
+VDDA vdda 0 {vdd}
+
+* CLOCKS, amplify phase first so the operating point is the frozen amplify phase
+VPH1 ph1s 0 pulse(0 {vddl} 100n 0.2n 0.2n 97.3n 200n)
+VPH1E ph1es 0 pulse(0 {vddl} 100n 0.2n 0.2n 96.3n 200n)
+VPH2 ph2s 0 pulse({vddl} 0 97.5n 0.2n 0.2n 102.3n 200n)
+RPH1 ph1s ph1 100
+RPH1E ph1es ph1e 100
+RPH2 ph2s ph2 100
+
+* TEST CONTROLS, HOLD keeps the amplify phase of period 11 for 1 us in the transient
+VHOLD holds 0 pwl(0 0 2050n 0 2051n {vddl})
+RHOLD holds hold 100
+VTM0 tm0 0 0
+VTM1 tm1 0 0
+VPRE pre 0 0
+
+* INPUT AT ZERO
+VINP inp 0 {vdd/2}
+VINN inn 0 {vdd/2}
+
+* STAGE, wired as bagstack with the loops opened at the OTA inputs and the CMFB control
+xbias vdda 0 iref rden vbp vcp1 vcp2 vcn1 vcn2 vicm vmid vcmref ibsn ibsp vrd bias
+xota vdda 0 vgpi vgni outp outn ctrli vbp vcp1 vcp2 vcn1 vcn2 ota
+xcmfb vdda 0 outp outn vocm vcmref ctrlc p1n p1p p2n p2p p1hn p1hp p2hn p2hp vmnl vmph vhil cmfb
+xgain vdda 0 inp inn vgpf vgnf outp outn vocm vicm p1n p1p p1en p1ep p2n p2p s3n s3p vmnl vmph gainnet
+xdrv vdda 0 vddl vmid ibsn ibsp ph1 ph1e ph2 hold tm0 tm1 pre
++ p1n p1p p1en p1ep p2n p2p s3n s3p p1hn p1hp p2hn p2hp
++ ton top tcn tcp tpn tpp trn trp tbp tbn tbw rden
++ vmnh vmnl vmph vmpl vhil swdrv
+xmux vdda 0 outp outn vrd vocm atb0 atb1 ton top tcn tcp tpn tpp trn trp tbp tbn tbw
++ vmnh vmnl vmph vmpl tmux
+
+* LOOP BREAKS AND BENCH-ONLY DC PATHS (design review R5)
+.param lbreak = 1e6 cbreak = 1 rdc = 1g rctrl = {1/(0.125p*5meg)} acdm = 1 accm = 0
+LBP vgpf vgpi {lbreak}
+LBN vgnf vgni {lbreak}
+LBC ctrlc ctrli {lbreak}
+CIP vgpi xp {cbreak}
+CIN vgni xn {cbreak}
+CIC ctrli xc {cbreak}
+VXP xp 0 dc 0 ac {acdm/2}
+VXN xn 0 dc 0 ac {-acdm/2}
+VXC xc 0 dc 0 ac {accm}
+RGP vgpf vicm {rdc}
+RGN vgnf vicm {rdc}
+* the refresh capacitors average to 1/(Cr fclk) from OUTP - (VOCM - VCMREF) to CTRL, a side each
+EOFP ofp 0 value={v(outp) - v(vocm) + v(vcmref)}
+EOFN ofn 0 value={v(outn) - v(vocm) + v(vcmref)}
+ROFP ofp ctrlc {rctrl}
+ROFN ofn ctrlc {rctrl}
+
+* START SETTLED (design review R6)
+.param ctrl0 = {vdd-1.3}
+.ic v(outp)={vdd/2} v(outn)={vdd/2} v(ctrlc)={ctrl0}
+
+.control
+save v(outp) v(outn) v(vcmref) v(ctrlc) v(vgpf) v(vgnf) v(vgpi) v(vgni) v(ctrli)
+
+* held amplify phase in the real circuit: breaks shorted, DC paths removed
+op
+let ctrlref = v(vcmref)
+alterparam ctrl0 = $&ctrlref
+alterparam lbreak = 1e-12
+alterparam cbreak = 1e-18
+alterparam rdc = 1e18
+alterparam rctrl = 1e18
+reset
+tran 2n 3.0u
+meas tran tr_outp find v(outp) at=2990n
+meas tran tr_outn find v(outn) at=2990n
+meas tran tr_ctrl find v(ctrlc) at=2990n
+set tr_outp = "$&tr_outp"
+set tr_outn = "$&tr_outn"
+set tr_ctrl = "$&tr_ctrl"
+
+* frozen amplify phase with the breaks and DC paths
+alterparam lbreak = 1e6
+alterparam cbreak = 1
+alterparam rdc = 1g
+alterparam rctrl = 1.6meg
+reset
+op
+let op_outp = v(outp)
+let op_outn = v(outn)
+let op_ctrl = v(ctrlc)
+let e1 = abs(op_outp - $tr_outp)
+let e2 = abs(op_outn - $tr_outn)
+let e3 = abs(op_ctrl - $tr_ctrl)
+let op_err_mv = 1000*e1
+if e2 > e1
+  let op_err_mv = 1000*e2
+end
+if e3*1000 > op_err_mv
+  let op_err_mv = 1000*e3
+end
+set op_err_mv = "$&op_err_mv"
+
+
+ac dec 20 1k 3g
+let tdm = -(v(vgpf) - v(vgnf))/(v(vgpi) - v(vgni))
+let tdm_db = db(tdm)
+let tdm_ph = 180/pi*cph(tdm)
+meas ac dm_a0_db find tdm_db at=1k
+meas ac dm_fc_hz when tdm_db=0 fall=1
+meas ac dm_ph find tdm_ph when tdm_db=0 fall=1
+let dm_pm_deg = 180 + dm_ph - 360*floor((dm_ph + 360)/360)
+set dm_pm_deg = "$&dm_pm_deg"
+set dm_a0_db = "$&dm_a0_db"
+set dm_fc_mhz = "$&dm_fc_hz"
+
+alterparam acdm = 0
+alterparam accm = 1
+reset
+ac dec 20 1k 3g
+let tcm = -v(ctrlc)/v(ctrli)
+let tcm_db = db(tcm)
+let tcm_ph = 180/pi*cph(tcm)
+meas ac cm_a0_db find tcm_db at=1k
+meas ac cm_fc_hz when tcm_db=0 fall=1
+meas ac cm_ph find tcm_ph when tcm_db=0 fall=1
+let cm_pm_deg = 180 + cm_ph - 360*floor((cm_ph + 360)/360)
+
+let cm_fc_mhz = cm_fc_hz/1e6
+echo "dm_pm_deg = $dm_pm_deg"
+echo "cm_pm_deg = $&cm_pm_deg"
+echo "op_err_mv = $op_err_mv"
+echo "dm_loop_db = $dm_a0_db"
+echo "dm_fc_hz = $dm_fc_mhz"
+echo "cm_fc_hz = $&cm_fc_hz"
+.endc
+.end

@@ -1,0 +1,62 @@
+.subckt bias VDDA VSSA IREF RDEN VBP VCP1 VCP2 VCN1 VCN2 VICM VMID VCMREF IBSN IBSP VRD
+
+* REFERENCE INPUT
+XMNR IREF IREF VSSA VSSA sky130_fd_pr__nfet_01v8 w=3.1 l=1 ad=0.899 as=0.899 pd=6.78 ps=6.78 ; takes IREF, 20 uA
+
+* NMOS SINKS
+XMNS1 NS1 IREF VSSA VSSA sky130_fd_pr__nfet_01v8 w=3.1 l=1 ad=0.899 as=0.899 pd=6.78 ps=6.78 ; sink of the PMOS ladder, 20 uA
+XMNS3 NS3 IREF VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 ; IBSN, 10 uA
+
+* PMOS LADDER
+XMPB VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5.76 l=1 ad=1.6704 as=1.6704 pd=12.1 ps=12.1 ; diode at the density of M9, 20 uA
+XRP1 VBP VCP1 VSSA sky130_fd_pr__res_high_po_0p35 l=16 ; 17.5 kohm, puts 0.35 V across M9
+XRP2 VCP1 VCP2 VSSA sky130_fd_pr__res_high_po_0p35 l=13.7 ; 15 kohm, puts 0.3 V across M7'
+XRP3 VCP2 NS1 VSSA sky130_fd_pr__res_high_po_0p35 l=18.3 ; 20 kohm, keeps the sink under 1.7 V
+
+* PMOS SOURCES
+XMPS1 PS1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5.76 l=1 ad=1.6704 as=1.6704 pd=12.1 ps=12.1 ; source of the NMOS ladder, 20 uA
+XMPC1 PC1 VCP1 PS1 PS1 sky130_fd_pr__pfet_01v8 w=15.36 l=0.5 ad=4.4544 as=4.4544 pd=31.3 ps=31.3 ; cascode
+XMPS2 PS2 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.88 l=1 ad=0.8352 as=0.8352 pd=6.34 ps=6.34 ; source of VICM, 10 uA
+XMPC2 PC2 VCP1 PS2 PS2 sky130_fd_pr__pfet_01v8 w=7.68 l=0.5 ad=2.2272 as=2.2272 pd=15.94 ps=15.94 ; cascode
+XMPS3 PS3 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.88 l=1 ad=0.8352 as=0.8352 pd=6.34 ps=6.34 ; IBSP, 10 uA
+XMPC3 PC3 VCP1 PS3 PS3 sky130_fd_pr__pfet_01v8 w=7.68 l=0.5 ad=2.2272 as=2.2272 pd=15.94 ps=15.94 ; cascode
+XMPS4A PS4 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5.76 l=1 ad=1.6704 as=1.6704 pd=12.1 ps=12.1 ; readout copy unit, 20 uA
+XMPS4B PS4 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5.76 l=1 ad=1.6704 as=1.6704 pd=12.1 ps=12.1 ; readout copy unit, 20 uA
+XMPC4 PC4 VCP1 PS4 PS4 sky130_fd_pr__pfet_01v8 w=30.72 l=0.5 ad=8.9088 as=8.9088 pd=62.02 ps=62.02 ; cascode
+
+* NMOS LADDER
+XRN3 PC1 VCN2 VSSA sky130_fd_pr__res_high_po_0p35 l=13.7 ; 15 kohm, keeps the cascode under 1.7 V
+XRN2 VCN2 VCN1 VSSA sky130_fd_pr__res_high_po_0p35 l=18.3 ; 20 kohm, puts the folding nodes at 0.65 V
+XRN1 VCN1 VN0 VSSA sky130_fd_pr__res_high_po_0p35 l=16 ; 17.5 kohm, puts 0.35 V across M3a
+XMNC VN0 VN0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=3.12 l=0.5 ad=0.9048 as=0.9048 pd=6.82 ps=6.82 ; diode at the density of M3a', 20 uA
+
+* INPUT COMMON MODE
+XRI2 PC2 VICM VSSA sky130_fd_pr__res_high_po_0p35 l=73.3 ; 80 kohm, keeps the cascode under 1.7 V
+XRI1 VICM VI0 VSSA sky130_fd_pr__res_high_po_0p35 l=9.2 ; 10 kohm
+XMNI VI0 VI0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 ; diode under VICM, 10 uA
+XCI VICM VSSA sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; 10 pF, holds VICM while S2 closes
+
+* CMFB REFERENCE
+XRR VBP VCMREF VSSA sky130_fd_pr__res_high_po_0p35 l=91.6 ; 100 kohm, VCMREF is VBP at DC because M9 balances there
+XCR VDDA VCMREF sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF to VDDA, tracks the supply like M9
+
+* SWITCH DRIVER CURRENTS
+XRB IBSN NS3 VSSA sky130_fd_pr__res_high_po_0p35 l=119.1 ; 130 kohm, keeps the sink under 1.7 V
+XRS PC3 IBSP VSSA sky130_fd_pr__res_high_po_0p35 l=73.3 ; 80 kohm, keeps the cascode under 1.7 V
+
+* BIAS READOUT
+XRD1 PC4 VRD VSSA sky130_fd_pr__res_high_po_0p35 l=4.6 ; 5 kohm, keeps the cascode under 1.7 V
+XRD2 VRD VSSA VSSA sky130_fd_pr__res_high_po_0p35 l=33.9 ; 37 kohm, 1.5 V at 40 uA
+
+* MID SUPPLY
+XRM1 VDDA VMID VSSA sky130_fd_pr__res_high_po_0p35 l=183.3 ; 200 kohm
+XRM2 VMID VSSA VSSA sky130_fd_pr__res_high_po_0p35 l=183.3 ; 200 kohm
+XCM VMID VSSA sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; 10 pF
+
+* GATE DECOUPLING
+XCBP VDDA VBP sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF
+XCP1 VDDA VCP1 sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF
+XCP2 VDDA VCP2 sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF
+XCN1 VCN1 VSSA sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF
+XCN2 VCN2 VSSA sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF
+.ends bias

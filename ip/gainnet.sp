@@ -1,0 +1,59 @@
+.subckt gainnet VDDA VSSA INP INN VGP VGN OUTP OUTN VOCM VICM
++ P1N P1P P1EN P1EP P2N P2P S3N S3P VMNL VMPH
+
+* SAMPLING CAPACITORS
+XCSP1 VGP BP sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 ; Cu = 0.5 pF, four make Cs
+XCSP2 VGP BP sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+XCSP3 VGP BP sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+XCSP4 VGP BP sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+XCSN1 VGN BN sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+XCSN2 VGN BN sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+XCSN3 VGN BN sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+XCSN4 VGN BN sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+
+* FEEDBACK CAPACITORS
+XCFP VGP FP sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 ; Cf = Cu
+XCFN VGN FN sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+
+* S1 INPUT SAMPLING
+XS1PN INP P1N BP VMNL sky130_fd_pr__nfet_01v8 w=5.09 l=0.15 ad=1.4761 as=1.4761 pd=10.76 ps=10.76 ; S1 NMOS, about 250 ohm near VMID
+XS1PP INP P1P BP VMPH sky130_fd_pr__pfet_01v8 w=10.43 l=0.15 ad=3.0247 as=3.0247 pd=21.44 ps=21.44 ; S1 PMOS, about 250 ohm near VMID
+XS1NN INN P1N BN VMNL sky130_fd_pr__nfet_01v8 w=5.09 l=0.15 ad=1.4761 as=1.4761 pd=10.76 ps=10.76 ; S1 NMOS
+XS1NP INN P1P BN VMPH sky130_fd_pr__pfet_01v8 w=10.43 l=0.15 ad=3.0247 as=3.0247 pd=21.44 ps=21.44 ; S1 PMOS
+* S2 INPUT COMMON MODE
+XS2PN VICM P1EN VGP VICM sky130_fd_pr__nfet_01v8 w=4.08 l=0.15 ad=1.1832 as=1.1832 pd=8.74 ps=8.74 ; S2 NMOS, p-well on VICM gives 0.8 V of drive
+XS2PP VICM P1EP VGP VICM sky130_fd_pr__pfet_01v8_lvt w=8.19 l=0.35 ad=2.3751 as=2.3751 pd=16.96 ps=16.96 ; S2 PMOS, lvt because 0.9 V of drive is at a standard threshold
+XS2NN VICM P1EN VGN VICM sky130_fd_pr__nfet_01v8 w=4.08 l=0.15 ad=1.1832 as=1.1832 pd=8.74 ps=8.74 ; S2 NMOS
+XS2NP VICM P1EP VGN VICM sky130_fd_pr__pfet_01v8_lvt w=8.19 l=0.35 ad=2.3751 as=2.3751 pd=16.96 ps=16.96 ; S2 PMOS
+* S3 BOTTOM-PLATE SHORT
+XS3N BP S3N BN VMNL sky130_fd_pr__nfet_01v8 w=5.09 l=0.15 ad=1.4761 as=1.4761 pd=10.76 ps=10.76 ; S3 NMOS
+XS3P BP S3P BN VMPH sky130_fd_pr__pfet_01v8 w=10.43 l=0.15 ad=3.0247 as=3.0247 pd=21.44 ps=21.44 ; S3 PMOS
+* S4 FEEDBACK RESET
+XS4PN FP P1N VOCM VMNL sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 ; S4 NMOS, resets 0.5 pF
+XS4PP FP P1P VOCM VMPH sky130_fd_pr__pfet_01v8 w=4.17 l=0.15 ad=1.2093 as=1.2093 pd=8.92 ps=8.92 ; S4 PMOS
+XS4NN FN P1N VOCM VMNL sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 ; S4 NMOS
+XS4NP FN P1P VOCM VMPH sky130_fd_pr__pfet_01v8 w=4.17 l=0.15 ad=1.2093 as=1.2093 pd=8.92 ps=8.92 ; S4 PMOS
+* S5 OUTPUT SHORT
+XS5N OUTP P1N OUTN VMNL sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 ; S5 NMOS, shorts 2 pF a side
+XS5P OUTP P1P OUTN VMPH sky130_fd_pr__pfet_01v8 w=8.35 l=0.15 ad=2.4215 as=2.4215 pd=17.28 ps=17.28 ; S5 PMOS
+* S6 FEEDBACK
+XS6PN FP P2N OUTP VMNL sky130_fd_pr__nfet_01v8 w=5.09 l=0.15 ad=1.4761 as=1.4761 pd=10.76 ps=10.76 ; S6 NMOS, in the feedback path
+XS6PP FP P2P OUTP VMPH sky130_fd_pr__pfet_01v8 w=10.43 l=0.15 ad=3.0247 as=3.0247 pd=21.44 ps=21.44 ; S6 PMOS
+XS6NN FN P2N OUTN VMNL sky130_fd_pr__nfet_01v8 w=5.09 l=0.15 ad=1.4761 as=1.4761 pd=10.76 ps=10.76 ; S6 NMOS
+XS6NP FN P2P OUTN VMPH sky130_fd_pr__pfet_01v8 w=10.43 l=0.15 ad=3.0247 as=3.0247 pd=21.44 ps=21.44 ; S6 PMOS
+
+* WELLS
+XDW1 VMNL VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=400 perim=80 ; MIDN p-well over deep n-well
+XDW2 VICM VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=100 perim=40 ; S2 p-well over deep n-well
+XDW3 VSSA VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=900 perim=120 ; deep n-well to substrate
+
+* BOTTOM PLATES AND WIRES
+CB1 BP VSSA 24f ; Cs bottom plate to substrate, estimated
+CB2 BN VSSA 24f ; Cs bottom plate to substrate, estimated
+CB3 FP VSSA 6f ; Cf bottom plate to substrate, estimated
+CB4 FN VSSA 6f ; Cf bottom plate to substrate, estimated
+CW1 VGP VSSA 15f ; estimated summing-node wiring
+CW2 VGN VSSA 15f ; estimated summing-node wiring
+CW3 INP VSSA 20f ; estimated input wiring
+CW4 INN VSSA 20f ; estimated input wiring
+.ends gainnet
