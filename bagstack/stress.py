@@ -457,12 +457,13 @@ def _peak(values, axis):
     return Peak(float(values[index]), float(axis[index]))
 
 
-def check(netlist, waves, substrate="vssa", from_time=None):
+def check(netlist, waves, substrate="vssa", from_time=None, dnw=None):
     if not netlist.mos:
         raise StressError("no MOS device in the netlist")
     substrate = GROUND if substrate.lower() in ("0", "gnd") else substrate.lower()
 
-    needed = {substrate}
+    dnw = None if dnw is None else (GROUND if dnw.lower() in ("0", "gnd") else dnw.lower())
+    needed = {substrate} | ({dnw} if dnw else set())
     for mos in netlist.mos:
         needed.update((mos.drain, mos.gate, mos.source, mos.body))
     for diode in netlist.diodes:
@@ -519,6 +520,15 @@ def check(netlist, waves, substrate="vssa", from_time=None):
     dnw_wells = {diode.anode for diode in netlist.diodes if diode.model == DNW_DIODE}
     unchecked = sorted({mos.body for mos in netlist.mos
                         if mos.polarity == "n" and mos.body not in grounded} - dnw_wells)
+
+    # A p-well drawn without its junction diode sits in the common deep n-well given by --dnw
+    if dnw and unchecked:
+        add(("pair", substrate, dnw), "DNW/substrate", substrate, dnw, "deep n-well")
+        for well in unchecked:
+            devices = [mos.name for mos in netlist.mos if mos.body == well]
+            for device in devices:
+                add(("pair", well, dnw), "p-well/DNW", well, dnw, device)
+        unchecked = []
 
     return Report(devices, list(junctions.values()), unchecked, waves.axis_name)
 
@@ -599,6 +609,8 @@ def main(argv=None):
     parser.add_argument("netlist", help="simulated deck or extracted netlist")
     parser.add_argument("raw", help="ngspice raw file with every node voltage (binary or ascii)")
     parser.add_argument("--substrate", default="vssa", help="substrate node at the top level")
+    parser.add_argument("--dnw", default=None,
+                        help="deep n-well node of every p-well that has no junction diode in the netlist")
     parser.add_argument("--from-time", type=spice_number, default=None,
                         help="ignore points before this time (s, SPICE suffixes allowed)")
     parser.add_argument("--limit-v", type=float, default=1.8, help="voltage limit to flag (V)")
@@ -608,7 +620,7 @@ def main(argv=None):
     try:
         netlist = read_netlist(args.netlist)
         waves = Waveforms(args.raw)
-        report = check(netlist, waves, args.substrate, args.from_time)
+        report = check(netlist, waves, args.substrate, args.from_time, args.dnw)
     except StressError as error:
         print(f"stress: error: {error}", file=sys.stderr)
         return 1

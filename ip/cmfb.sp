@@ -28,10 +28,6 @@ XHBPP RBP P1HP CTRL VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 XHBN RBN P1HN CTRL VHIL sky130_fd_pr__nfet_01v8 w=1.04 l=0.15 ad=0.3016 as=0.3016 pd=2.66 ps=2.66 ; refresh plate to CTRL in the reset phase
 XHBNP RBN P1HP CTRL VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; refresh plate to CTRL in the reset phase
 
-* WELLS
-XDW1 VHIL VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=50 perim=30 ; HI p-well over deep n-well
-XDW2 VSSA VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=100 perim=40 ; deep n-well to substrate
-
 * BOTTOM PLATES AND WIRES
 CB1 OUTP VSSA 5f ; Cc bottom plate, estimated
 CB4 OUTN VSSA 5f ; Cc bottom plate, estimated

@@ -42,11 +42,6 @@ XS6PP FP P2P OUTP VMPH sky130_fd_pr__pfet_01v8 w=10.43 l=0.15 ad=3.0247 as=3.024
 XS6NN FN P2N OUTN VMNL sky130_fd_pr__nfet_01v8 w=5.09 l=0.15 ad=1.4761 as=1.4761 pd=10.76 ps=10.76 ; S6 NMOS
 XS6NP FN P2P OUTN VMPH sky130_fd_pr__pfet_01v8 w=10.43 l=0.15 ad=3.0247 as=3.0247 pd=21.44 ps=21.44 ; S6 PMOS
 
-* WELLS
-XDW1 VMNL VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=400 perim=80 ; MIDN p-well over deep n-well
-XDW2 VICM VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=100 perim=40 ; S2 p-well over deep n-well
-XDW3 VSSA VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=900 perim=120 ; deep n-well to substrate
-
 * BOTTOM PLATES AND WIRES
 CB1 BP VSSA 24f ; Cs bottom plate to substrate, estimated
 CB2 BN VSSA 24f ; Cs bottom plate to substrate, estimated

@@ -234,6 +234,22 @@ def test_pwell_without_dnw_diode_is_listed(tmp_path):
     assert "Unchecked p-well pw" in stress.format_report(report)
 
 
+def test_pwell_in_common_dnw(tmp_path):
+    # p-well forward against the deep n-well by 0.3 V at the fourth point, DNW above the substrate
+    raw = write_raw(tmp_path / "cdnw.raw", {"d": 1.5, "g": 1.5, "s": 1.4, "pw": [1.0, 1.0, 1.0, 1.3],
+                                            "vdda": [1.0, 1.0, 1.0, 1.0], "vssa": 0}, points=4)
+    deck = write_deck(tmp_path / "cdnw.sp", f"XM1 d g s pw {NFET}")
+    report = stress.check(stress.read_netlist(deck), stress.Waveforms(raw), "vssa", dnw="vdda")
+    assert report.unchecked_wells == []
+    forward = {(junction.kind, junction.anode): junction.forward.value for junction in report.forward}
+    assert forward == {("p-well/DNW", "pw"): pytest.approx(0.3)}
+    # the same p-well under a DNW that stays 0.5 V above it counts nothing
+    raw = write_raw(tmp_path / "cdnw2.raw", {"d": 1.5, "g": 1.5, "s": 1.2, "pw": 1.0,
+                                             "vdda": 1.5, "vssa": 0}, points=4)
+    report = stress.check(stress.read_netlist(deck), stress.Waveforms(raw), "vssa", dnw="vdda")
+    assert report.fwd_wells == 0 and len(report.junctions) == 4
+
+
 # HIERARCHY FROM NGSPICE
 
 @pytest.fixture(scope="module")

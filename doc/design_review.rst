@@ -1,0 +1,147 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the requirements and
+the plan, and a second reading of the plan added three cases (C1 to C3). The table keeps each
+failing case, how serious it is, the fix as built, and the run that covers it with its result.
+Results are schematic runs named by bench and corner; RESULTS_RUN names the sign-off run.
+
+Serious findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by, result
+   * - R1
+     - tmux off at 3.6 V with ATB held at 0 V: a bus-side NMOS in the MIDN p-well conducts
+       through its forward junction and ATB idles near 0.7 V.
+     - serious
+     - Bus side is a PMOS with its n-well at VMID + 0.55 V (gate VMID - 1.15 V on, VMID - 0.55 V
+       off) beside an NMOS whose deep-n-well p-well is at 0 V while off. Middle nodes clamp to
+       VMID - 0.55 V.
+     - stress bench (stress_v, stress_wells): R1_RESULT
+   * - R2
+     - Closing the mux onto 50 pF at 0 V pulls OUTP far below the MID window.
+     - serious
+     - The bus is precharged to the clamp level, then to VOCM (PRE), before the output side
+       closes. The switch drivers decode the order from TM, PRE and HOLD.
+     - stress bench, mux bench (gain_dev_pct): R2_RESULT
+   * - R3
+     - CMFB refresh switches on the control side sit near VDDA - 1 V, above the MID window.
+     - serious
+     - Control-side switches are in the HI domain (VDDA - 1.7 V to VDDA, NMOS p-well at
+       VDDA - 1.7 V).
+     - stress bench: R3_RESULT
+   * - R4
+     - Bias readout of a current into 10 Mohm and 50 pF settles only 2.5 % in a step.
+     - serious
+     - 40 uA (twice IREF) through a 37 kohm kit resistor gives VRD = 1.37 V at tt, inside
+       VMID +- 0.5 V, read through a T-switch.
+     - tmux block bench (rd_err_pct): R4_RESULT; the sequenced readout waits for the sequencer
+   * - R5
+     - Loop bench with the switches frozen: VGP, VGN and the CMFB control node have no DC path.
+     - serious
+     - 1 Gohm from VGP and VGN to VICM. The refresh capacitors are replaced by their average,
+       1/(Cr fclk) from OUTP - (VOCM - VCMREF) to the control node for each side, because a
+       path to VCMREF alone leaves the output common mode undefined (design notes).
+     - loop bench prints op_err_mv: R5_RESULT
+   * - R6
+     - Transient benches start from a floating operating point and read before the CMFB settles.
+     - serious
+     - Every clocked bench sets .ic on the outputs (VOCM) and on the control node (VCMREF,
+       taken from a first operating point).
+     - stage and gain benches print cm_err_mv: R6_RESULT
+
+Minor findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by, result
+   * - R7
+     - One output slews at I0/CL and the other at I0/(2 CL); the output CM dips.
+     - minor
+     - Slew rate is the differential 1.5 I0/CL with I0 = 250 uA.
+     - stage bench at ss_cold: R7_RESULT
+   * - R8
+     - S2 at VICM with a standard PMOS has no drive.
+     - minor
+     - S2's PMOS is pfet_01v8_lvt, L = 0.35 um, with its n-well and the NMOS p-well on VICM.
+     - stage bench at ss_cold: R8_RESULT
+   * - R9
+     - 95 ns phases did not fill the period, and the clocks swung 1.8 V at vddl = 1.62 V.
+     - minor
+     - Phases of 97.5 ns with 2.5 ns gaps, clocks at VDDL swing in every bench.
+     - every clocked bench
+   * - R10
+     - At a 60 degree margin the settling residual eats the gain budget.
+     - minor
+     - Capacitors from unit cap_mim_m3_1 cells, budget 0.075 % for mismatch and 0.03 % for
+       settling.
+     - gain bench, gain_error_mismatch: R10_RESULT
+   * - R11
+     - Mux error with 2 kohm of path Ron.
+     - minor
+     - Whole T-switch path Ron at most 1.5 kohm.
+     - tmux block bench (ron_kohm): R11_RESULT
+   * - R12
+     - Outputs beyond 1.1 times full scale leave the MID window.
+     - minor
+     - Overrange to 1.2 times full scale is a listed run outside CI.
+     - not run yet; listed in signoff/pending
+   * - R13
+     - At 3.6 V, M5 and M7 sit at 1.65 to 1.75 V.
+     - minor
+     - PMOS cascode gates are referred to VDDA (resistor offsets below VBP) and NMOS cascode
+       gates to VSSA, so M9 and M7' together take 0.8 V and the folding nodes sit at 0.63 V.
+     - stress bench, worst device named: R13_RESULT
+   * - R14
+     - 110 transients fit 30 minutes only below 15 CPU seconds per simulated microsecond.
+     - minor
+     - Benches stay under 10 us except the 10 us ramp, at a 2 ns print step.
+     - CI log: R14_RESULT
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by, result
+   * - C1
+     - At slow, -40 C and 3.6 V neither bus-side device passes the low output (1.3 V), and no
+       locked corner pairs slow with 3.6 V in the mux bench.
+     - serious
+     - Bus NMOS in a deep-n-well p-well: 0 V while off, lifted with its gate (p-well to
+       VMID - 1.15 V, gate to VMID + 0.55 V) once the bus has reached the clamp level.
+     - project row mux_gain_ss_cold_3v6 (mux bench at ss_cold, 3.6 V): C1_RESULT
+   * - C2
+     - HOLD and PRE had no agreed timing, and PRE had to select two precharge levels.
+     - serious
+     - The switch drivers decode every switch state from TM, PRE and HOLD (table in the
+       datasheet notes of swdrv). PRE low with TM set gives the clamp level, PRE high gives
+       VOCM. HOLD may change only inside PH2. The sequencer must keep that rule.
+     - sequencer not built; listed in signoff/pending
+   * - C3
+     - In the offset readout S3 stays on in PH2 and shorts the outputs through three switches.
+     - serious
+     - S3 has its own gate nets, open when TM = 2. The flip-around switches of the offset
+       readout are not built yet.
+     - offset and bias readout benches not built; listed in signoff/pending
