@@ -1,0 +1,43 @@
+.subckt tmux VDDA VSSA OUTP OUTN VRD VOCM ATB0 ATB1
++ TON TOP TCN TCP TPN TPP TRN TRP TBP TBN TBW
++ VMNH VMNL VMPH VMPL
+
+* OUTPUT SIDE
+XTO1N OUTP TON MA VMNL sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 200 ohm at mid-scale
+XTO1P OUTP TOP MA VMPH sky130_fd_pr__pfet_01v8 w=24 l=0.18 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; carries the top of the range, L 0.18 for leakage
+XTO2N OUTN TON MB VMNL sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; as XTO1N
+XTO2P OUTN TOP MB VMPH sky130_fd_pr__pfet_01v8 w=24 l=0.18 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; as XTO1P
+
+* BIAS READOUT
+XTRN VRD TRN MA VMNL sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; small against the 37 kohm source
+XTRP VRD TRP MA VMPH sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; small against the 37 kohm source
+
+* MIDDLE NODE CLAMPS
+* The clamp feeds the whole bus inrush when the bus side closes with ATB at 0 V. It is sized so
+* that the middle node dips less than 30 mV under VMNL, which keeps the clamp under 1.73 V and
+* the MID p-well junctions off.
+XCL1N MA TCN VMNL VMNL sky130_fd_pr__nfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58 ; bus inrush
+XCL2N MB TCN VMNL VMNL sky130_fd_pr__nfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58 ; bus inrush
+
+* BUS PRECHARGE
+XPR1N VOCM TPN MA VMNL sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; small against the 1 kohm buffer
+XPR1P VOCM TPP MA VMPH sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; small against the 1 kohm buffer
+XPR2N VOCM TPN MB VMNL sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as XPR1N
+XPR2P VOCM TPP MB VMPH sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as XPR1P
+
+* BUS SIDE
+* Both bus devices are lvt, because the BUS gate levels leave standard devices below threshold
+* from VMID - 0.3 V to VMID at ss and -40 C. The PMOS is 1 um long to hold its off leakage into
+* ATB to a few nA at ff and 105 C.
+XBU1P ATB0 TBP MA VMPH sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; path Ron at ss -40 C
+XBU1N MA TBN ATB0 TBW sky130_fd_pr__nfet_01v8_lvt w=17 l=0.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; low end of the range at ss -40 C
+XBU2P ATB1 TBP MB VMPH sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; as XBU1P
+XBU2N MB TBN ATB1 TBW sky130_fd_pr__nfet_01v8_lvt w=17 l=0.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; as XBU1N
+
+* WIRE LOADS
+* Estimated, removed once the block is drawn
+CWA MA VSSA 20f
+CWB MB VSSA 20f
+CWT0 ATB0 VSSA 100f           ; route to the pad
+CWT1 ATB1 VSSA 100f           ; route to the pad
+.ends tmux
