@@ -23,14 +23,14 @@ xdut vdda 0 vddl inp inn outp outn vocm iref ph1 ph1e ph2 hold tm0 tm1 pre atb0 
 .ic v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.ctrl)={ctrl0}
 
 .control
-save v(outp) v(outn) v(vocm) v(inp) v(inn) v(xdut.vcmref)
+save v(outp) v(outn) v(vocm) v(inps) v(inns) v(xdut.vcmref)
 op
 let ctrlref = v(xdut.vcmref)
 alterparam ctrl0 = $&ctrlref
 reset
 tran 2n 2.4u
 let vod = v(outp) - v(outn)
-let vid = v(inp) - v(inn)
+let vid = v(inps) - v(inns)
 let vcm = (v(outp) + v(outn))/2
 meas tran vod_plus find vod at=1197.4n
 meas tran vod_minus find vod at=2397.4n

@@ -109,8 +109,6 @@ meas ac dm_fc_hz when tdm_db=0 fall=1
 meas ac dm_ph find tdm_ph when tdm_db=0 fall=1
 let dm_pm_deg = 180 + dm_ph - 360*floor((dm_ph + 360)/360)
 set dm_pm_deg = "$&dm_pm_deg"
-set dm_a0_db = "$&dm_a0_db"
-set dm_fc_mhz = "$&dm_fc_hz"
 
 alterparam acdm = 0
 alterparam accm = 1
@@ -124,12 +122,8 @@ meas ac cm_fc_hz when tcm_db=0 fall=1
 meas ac cm_ph find tcm_ph when tcm_db=0 fall=1
 let cm_pm_deg = 180 + cm_ph - 360*floor((cm_ph + 360)/360)
 
-let cm_fc_mhz = cm_fc_hz/1e6
 echo "dm_pm_deg = $dm_pm_deg"
 echo "cm_pm_deg = $&cm_pm_deg"
 echo "op_err_mv = $op_err_mv"
-echo "dm_loop_db = $dm_a0_db"
-echo "dm_fc_hz = $dm_fc_mhz"
-echo "cm_fc_hz = $&cm_fc_hz"
 .endc
 .end

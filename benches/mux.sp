@@ -27,14 +27,14 @@ xdut vdda 0 vddl inp inn outp outn vocm iref ph1 ph1e ph2 hold tm0 tm1 pre atb0 
 .ic v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.ctrl)={ctrl0}
 
 .control
-save v(outp) v(outn) v(atb0) v(atb1) v(inp) v(inn) v(xdut.vcmref)
+save v(outp) v(outn) v(atb0) v(atb1) v(inps) v(inns) v(xdut.vcmref)
 op
 let ctrlref = v(xdut.vcmref)
 alterparam ctrl0 = $&ctrlref
 reset
 tran 2n 7.0u
 let vod = v(outp) - v(outn)
-let vid = v(inp) - v(inn)
+let vid = v(inps) - v(inns)
 let vbus = v(atb0) - v(atb1)
 meas tran vod_normal find vod at=1197.4n
 meas tran vid_normal find vid at=1100n

@@ -5,8 +5,10 @@ the netlists because they upset the operating point in ngspice 45.
 """
 import os
 import sys
+from pathlib import Path
 
-from bagstack import stress
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from bagstack import stress  # noqa: E402
 
 run_dir = os.environ["SIGNOFF_DIR"]
 raw = sys.argv[1] if len(sys.argv) > 1 else "stress.raw"

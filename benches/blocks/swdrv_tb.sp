@@ -75,10 +75,10 @@ Crden rden 0 0.05p
 .save v(p1n) v(p1p) v(p1en) v(p1ep) v(p2n) v(p2p) v(s3n) v(s3p) v(p1hn) v(p1hp) v(p2hn) v(p2hp)
 .save v(ton) v(top) v(tcn) v(tcp) v(tpn) v(tpp) v(trn) v(trp) v(tbp) v(tbn) v(tbw) v(rden)
 .save v(ph1) v(ph2) v(ph1e) v(hold) v(ibsn) v(ibsp)
-.save v(xdut.p1p_ea) v(xdut.p1p_a) v(xdut.p1n_ea) v(xdut.p1n_a) v(xdut.p1h_ea)
+.save v(xdut.p1p_ea) v(xdut.p1p_a) v(xdut.p1n_ea) v(xdut.p1n_a) v(xdut.p1h_eb) v(xdut.p1h_b) v(xdut.p1n_q) v(xdut.p1n_eb) v(xdut.p1n_b)
 .save v(xdut.tbn_supply) v(xdut.tbn_e) v(xdut.src_p) v(xdut.src_n)
 
-.tran 20p 3.6u
+.tran 0.1n 3.6u
 
 .control
 set num_threads=1
@@ -286,9 +286,9 @@ let span_midp = vecmax(v(vmph) - v(vmpl))
 let span_hi = vecmax(v(vdda) - v(vhil))
 let vds_cas_midp = vecmax(v(xdut.p1p_a) - v(xdut.p1p_ea))
 let vds_in_midp = vecmax(v(xdut.p1p_ea) - v(vmpl))
-let vds_cas_midn = vecmax(v(xdut.p1n_a) - v(xdut.p1n_ea))
-let vds_cas_hi = vecmax(v(p1hp) - v(xdut.p1h_ea))
-let vgd_in_hi = vecmax(v(xdut.p1h_ea) - v(p1n))
+let vds_cas_midn = vecmax(v(xdut.p1n_b) - v(xdut.p1n_eb))
+let vds_cas_hi = vecmax(v(xdut.p1h_b) - v(xdut.p1h_eb))
+let vgd_in_hi = vecmax(v(xdut.p1h_eb) - v(xdut.p1n_q))
 let vds_tbn_pass = vecmax(abs(v(xdut.tbn_supply) - v(tbn)))
 let vds_tbn_cas = vecmax(v(tbn) - v(xdut.tbn_e))
 let tbn_over_tbw = vecmax(v(tbn) - v(tbw))
