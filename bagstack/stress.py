@@ -334,8 +334,14 @@ class Waveforms:
             raise RawFileError(f"{self.path}: no such raw file")
         # Traces are read on first use, because a whole-stage file holds every internal node
         try:
-            raw = RawRead(self.path, traces_to_read=None, dialect="ngspice", verbose=False)
-            self._plot = self._pick_plot(raw.plots)
+            header = RawRead(self.path, traces_to_read=None, dialect="ngspice", verbose=False)
+            index = header.plots.index(self._pick_plot(header.plots))
+            # Read node voltages only, in one pass: traces read one at a time from a file of
+            # the whole stage took 12 GB
+            wanted = [name for name in header.plots[index].get_trace_names()
+                      if "#" not in name and not name.lower().startswith("i(")]
+            raw = RawRead(self.path, traces_to_read=wanted, dialect="ngspice", verbose=False)
+            self._plot = raw.plots[index]
             names = self._plot.get_trace_names()
             axis = self._plot.get_wave(0) if self._plot.has_axis else None
         # spicelib raises several exception types on a damaged file
@@ -525,9 +531,8 @@ def check(netlist, waves, substrate="vssa", from_time=None, dnw=None):
     if dnw and unchecked:
         add(("pair", substrate, dnw), "DNW/substrate", substrate, dnw, "deep n-well")
         for well in unchecked:
-            devices = [mos.name for mos in netlist.mos if mos.body == well]
-            for device in devices:
-                add(("pair", well, dnw), "p-well/DNW", well, dnw, device)
+            for name in [mos.name for mos in netlist.mos if mos.body == well]:
+                add(("pair", well, dnw), "p-well/DNW", well, dnw, name)
         unchecked = []
 
     return Report(devices, list(junctions.values()), unchecked, waves.axis_name)

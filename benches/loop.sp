@@ -26,7 +26,7 @@ VINN inn 0 {vdd/2}
 xbias vdda 0 iref rden vbp vcp1 vcp2 vcn1 vcn2 vicm vmid vcmref ibsn ibsp vrd bias
 xota vdda 0 vgpi vgni outp outn ctrli vbp vcp1 vcp2 vcn1 vcn2 ota
 xcmfb vdda 0 outp outn vocm vcmref ctrlc p1n p1p p2n p2p p1hn p1hp p2hn p2hp vmnl vmph vhil cmfb
-xgain vdda 0 inp inn vgpf vgnf outp outn vocm vicm p1n p1p p1en p1ep p2n p2p s3n s3p vmnl vmph gainnet
+xgain vdda 0 inp inn vgpf vgnf outp outn vocm vicm p1n p1p p1en p1ep p2n p2p s3n s3p vmnl vmph vmpl gainnet
 xdrv vdda 0 vddl vmid ibsn ibsp ph1 ph1e ph2 hold tm0 tm1 pre
 + p1n p1p p1en p1ep p2n p2p s3n s3p p1hn p1hp p2hn p2hp
 + ton top tcn tcp tpn tpp trn trp tbp tbn tbw rden

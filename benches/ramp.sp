@@ -40,7 +40,9 @@ xdut vdda 0 vddl inp inn outp outn vocm iref ph1 ph1e ph2 hold tm0 tm1 pre atb0 
 op
 let tread = 200n*ceil((v(rampus)*1u + 5u)/200n) + 197.4n
 set tread = "$&tread"
-tran 2n $tread
+let tstop = tread + 20n
+set tstop = "$&tstop"
+tran 2n $tstop
 write ramp.raw
 let vod = v(outp) - v(outn)
 let vid = v(inp) - v(inn)

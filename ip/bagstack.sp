@@ -2,7 +2,7 @@
 xbias VDDA VSSA IREF RDEN VBP VCP1 VCP2 VCN1 VCN2 VICM VMID VCMREF IBSN IBSP VRD bias
 xota VDDA VSSA VGP VGN OUTP OUTN CTRL VBP VCP1 VCP2 VCN1 VCN2 ota
 xcmfb VDDA VSSA OUTP OUTN VOCM VCMREF CTRL P1N P1P P2N P2P P1HN P1HP P2HN P2HP VMNL VMPH VHIL cmfb
-xgain VDDA VSSA INP INN VGP VGN OUTP OUTN VOCM VICM P1N P1P P1EN P1EP P2N P2P S3N S3P VMNL VMPH gainnet
+xgain VDDA VSSA INP INN VGP VGN OUTP OUTN VOCM VICM P1N P1P P1EN P1EP P2N P2P S3N S3P VMNL VMPH VMPL gainnet
 xdrv VDDA VSSA VDDL VMID IBSN IBSP PH1 PH1E PH2 HOLD TM0 TM1 PRE
 + P1N P1P P1EN P1EP P2N P2P S3N S3P P1HN P1HP P2HN P2HP
 + TON TOP TCN TCP TPN TPP TRN TRP TBP TBN TBW RDEN

@@ -248,6 +248,7 @@ def test_pwell_in_common_dnw(tmp_path):
                                              "vdda": 1.5, "vssa": 0}, points=4)
     report = stress.check(stress.read_netlist(deck), stress.Waveforms(raw), "vssa", dnw="vdda")
     assert report.fwd_wells == 0 and len(report.junctions) == 4
+    assert report.worst_v == pytest.approx(0.5)
 
 
 # HIERARCHY FROM NGSPICE

@@ -78,7 +78,7 @@ Crden rden 0 0.05p
 .save v(xdut.p1p_ea) v(xdut.p1p_a) v(xdut.p1n_ea) v(xdut.p1n_a) v(xdut.p1h_eb) v(xdut.p1h_b) v(xdut.p1n_q) v(xdut.p1n_eb) v(xdut.p1n_b)
 .save v(xdut.tbn_supply) v(xdut.tbn_e) v(xdut.src_p) v(xdut.src_n)
 
-.tran 0.1n 3.6u
+.tran 2n 3.6u
 
 .control
 set num_threads=1
@@ -132,7 +132,7 @@ let droop_vmpl_mv = 1000 * worst_vmpl
 let droop_vhil_mv = 1000 * worst_vhil
 
 * EDGES
-* 10 to 90 % of each domain swing at the loads, period 2
+* worst 10 to 90 % time of each domain swing at the loads, period 2
 let lo_mn = vmnl_mean
 let hi_mn = vmnh_mean
 let lo_mp = vmpl_mean
@@ -279,8 +279,8 @@ while k < 7
 end
 
 * STRESS
-* domain spans bound VGS, VGD and VGB of every switch and driver; the rest is
-* covered by the stress checker on the raw file
+* The domain spans bound VGS, VGD and VGB of every switch and driver. The stress
+* checker covers the other devices from a run with every node saved.
 let span_midn = vecmax(v(vmnh) - v(vmnl))
 let span_midp = vecmax(v(vmph) - v(vmpl))
 let span_hi = vecmax(v(vdda) - v(vhil))
