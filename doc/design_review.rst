@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the requirements and
 the plan, and a second reading of the plan added three cases (C1 to C3). The table keeps each
 failing case, how serious it is, the fix as built, and the run that covers it with its result.
-Results are schematic runs named by bench and corner; RESULTS_RUN names the sign-off run.
+Results are schematic figures from the sign-off run of 2026-12-25 unless a block bench is named.
 
 Serious findings
 ----------------
@@ -25,38 +25,38 @@ Serious findings
      - Bus side is a PMOS with its n-well at VMID + 0.55 V (gate VMID - 1.15 V on, VMID - 0.55 V
        off) beside an NMOS whose deep-n-well p-well is at 0 V while off. Middle nodes clamp to
        VMID - 0.55 V.
-     - stress bench (stress_v, stress_wells): R1_RESULT
+     - stress bench (stress_v, stress_wells): ATB idles 0.16 mV above 0 V at tt and 14 mV at ff, 105 C (tmux block bench). stress_wells is still open with 67 to 105 forward junctions, most of them in switch-driver test-mode nodes
    * - R2
      - Closing the mux onto 50 pF at 0 V pulls OUTP far below the MID window.
      - serious
      - The bus is precharged to the clamp level, then to VOCM (PRE), before the output side
        closes. The switch drivers decode the order from TM, PRE and HOLD.
-     - stress bench, mux bench (gain_dev_pct): R2_RESULT
+     - stress bench, mux bench (gain_dev_pct): mux_gain met, 0.0019 to 0.028 %. The clamp-level step draws the bus charge from VMNL, whose droop lets OUTN and the Cf plate forward-bias the MIDP n-well by up to 0.45 V at 1.3 us, so stress_wells stays open (design notes)
    * - R3
      - CMFB refresh switches on the control side sit near VDDA - 1 V, above the MID window.
      - serious
      - Control-side switches are in the HI domain (VDDA - 1.7 V to VDDA, NMOS p-well at
        VDDA - 1.7 V).
-     - stress bench: R3_RESULT
+     - stress bench: the control-side switches are HI devices. The worst CMFB device is an output-side MIDN NMOS at 2.33 V VGB during the test-mode transition, inside the open stress rows
    * - R4
      - Bias readout of a current into 10 Mohm and 50 pF settles only 2.5 % in a step.
      - serious
      - 40 uA (twice IREF) through a 37 kohm kit resistor gives VRD = 1.37 V at tt, inside
        VMID +- 0.5 V, read through a T-switch.
-     - tmux block bench (rd_err_pct): R4_RESULT; the sequenced readout waits for the sequencer
+     - tmux block bench (rd_err_pct): 0.026 to 0.035 % at the four corners; the sequenced readout waits for the sequencer
    * - R5
      - Loop bench with the switches frozen: VGP, VGN and the CMFB control node have no DC path.
      - serious
      - 1 Gohm from VGP and VGN to VICM. The refresh capacitors are replaced by their average,
        1/(Cr fclk) from OUTP - (VOCM - VCMREF) to the control node for each side, because a
        path to VCMREF alone leaves the output common mode undefined (design notes).
-     - loop bench prints op_err_mv: R5_RESULT
+     - loop bench prints op_err_mv: 1.2 mV in a development run at tt; in the sign-off run 3.5 and 4.0 mV at ss_hot and ff_hot, but 72 and 68 mV at ss_cold and tt, where the operating point converged only through ngspice's transient fallback. Open and listed
    * - R6
      - Transient benches start from a floating operating point and read before the CMFB settles.
      - serious
      - Every clocked bench sets .ic on the outputs (VOCM) and on the control node (VCMREF,
        taken from a first operating point).
-     - stage and gain benches print cm_err_mv: R6_RESULT
+     - stage and gain benches print cm_err_mv: 5.1 to 9.6 mV of output CM error at the reading instant over the four corners
 
 Minor findings
 --------------
@@ -74,12 +74,12 @@ Minor findings
      - One output slews at I0/CL and the other at I0/(2 CL); the output CM dips.
      - minor
      - Slew rate is the differential 1.5 I0/CL with I0 = 250 uA.
-     - stage bench at ss_cold: R7_RESULT
+     - stage bench at ss_cold: the CM dip is not printed yet; the stage meets function and settling at ss_cold
    * - R8
      - S2 at VICM with a standard PMOS has no drive.
      - minor
      - S2's PMOS is pfet_01v8_lvt, L = 0.35 um, with its n-well and the NMOS p-well on VICM.
-     - stage bench at ss_cold: R8_RESULT
+     - stage bench at ss_cold: step_v 1.9999 V at ss_cold
    * - R9
      - 95 ns phases did not fill the period, and the clocks swung 1.8 V at vddl = 1.62 V.
      - minor
@@ -90,12 +90,12 @@ Minor findings
      - minor
      - Capacitors from unit cap_mim_m3_1 cells, budget 0.075 % for mismatch and 0.03 % for
        settling.
-     - gain bench, gain_error_mismatch: R10_RESULT
+     - gain bench, gain_error_mismatch: -0.151 to +0.032 % in the 38 of 40 mismatch runs that finished; two runs timed out, so the row is open
    * - R11
      - Mux error with 2 kohm of path Ron.
      - minor
      - Whole T-switch path Ron at most 1.5 kohm.
-     - tmux block bench (ron_kohm): R11_RESULT
+     - tmux block bench (ron_kohm): 0.50 to 1.11 kohm over the corners and at ss, -40 C, 3.6 V
    * - R12
      - Outputs beyond 1.1 times full scale leave the MID window.
      - minor
@@ -106,12 +106,12 @@ Minor findings
      - minor
      - PMOS cascode gates are referred to VDDA (resistor offsets below VBP) and NMOS cascode
        gates to VSSA, so M9 and M7' together take 0.8 V and the folding nodes sit at 0.63 V.
-     - stress bench, worst device named: R13_RESULT
+     - stress bench, worst device named: no OTA device is among the worst; the overruns named are switch-driver and switch devices in test-mode transitions
    * - R14
      - 110 transients fit 30 minutes only below 15 CPU seconds per simulated microsecond.
      - minor
      - Benches stay under 10 us except the 10 us ramp, at a 2 ns print step.
-     - CI log: R14_RESULT
+     - CI log: about 4 CPU seconds per simulated microsecond (stage bench, 17.4 s for 4.2 us); the whole sign-off run took 7 minutes on 8 cores and 52 CPU minutes
 
 Second reading
 --------------
@@ -131,12 +131,11 @@ Second reading
      - serious
      - Bus NMOS in a deep-n-well p-well: 0 V while off, lifted with its gate (p-well to
        VMID - 1.15 V, gate to VMID + 0.55 V) once the bus has reached the clamp level.
-     - project row mux_gain_ss_cold_3v6 (mux bench at ss_cold, 3.6 V): C1_RESULT
+     - project row mux_gain_ss_cold_3v6 (mux bench at ss_cold, 3.6 V): 0.020 %, met
    * - C2
      - HOLD and PRE had no agreed timing, and PRE had to select two precharge levels.
      - serious
-     - The switch drivers decode every switch state from TM, PRE and HOLD (table in the
-       datasheet notes of swdrv). PRE low with TM set gives the clamp level, PRE high gives
+     - The switch drivers decode every switch state from TM, PRE and HOLD (doc/switch_states.rst). PRE low with TM set gives the clamp level, PRE high gives
        VOCM. HOLD may change only inside PH2. The sequencer must keep that rule.
      - sequencer not built; listed in signoff/pending
    * - C3

@@ -9,42 +9,33 @@ XBIAS_N2 IBSN IBSN VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=
 XBIAS_N3 IBSN IBSN VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XBIAS_N4 IBSN IBSN VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XBIAS_N5 IBSN IBSN VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* The IBSP pin sits 0.3 V above the mirror gates and biases the two cascoded sinks,
-* whose drains move with VDDA, so that neither the sink current nor the 1.7 V of
-* VHIL follows VDDA through channel-length modulation.
-XBIAS_RP IBSP ibsp_gate VSSA sky130_fd_pr__res_high_po_0p35 l=30 ; 0.3 V at 10 uA
-XBIAS_P1 ibsp_gate ibsp_gate VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; five units of the 2 uA mirrors
-XBIAS_P2 ibsp_gate ibsp_gate VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XBIAS_P3 ibsp_gate ibsp_gate VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XBIAS_P4 ibsp_gate ibsp_gate VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XBIAS_P5 ibsp_gate ibsp_gate VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBIAS_P1 IBSP IBSP VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; five units of the 2 uA mirrors
+XBIAS_P2 IBSP IBSP VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBIAS_P3 IBSP IBSP VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBIAS_P4 IBSP IBSP VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBIAS_P5 IBSP IBSP VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * REFERENCE, PMOS SIDE
-* mid_p copies VMID because M1 and DP carry the same current density. M1 drains into
-* VMNL, and M2 below draws from VMPH, because a follower drain on an internal node would
-* leave the mirror network without a free current.
-* Resistor lengths are trimmed at tt so that each MID rail sits 15 mV inside its
-* nominal value, midway between clocked and static load. The domain span then stays
-* at or under 1.7 V while HOLD stops the clocks.
+* mid_p copies VMID because M1 and DP carry the same current density.
 XREF_SP1 src_p IBSN VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 6 uA
 XREF_SP2 src_p IBSN VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XREF_SP3 src_p IBSN VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XREF_M1 VMNL VMID src_p src_p sky130_fd_pr__pfet_01v8_lvt w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit, 2 uA
 XREF_DP1 mid_p mid_p src_p src_p sky130_fd_pr__pfet_01v8_lvt w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XREF_DP2 mid_p mid_p src_p src_p sky130_fd_pr__pfet_01v8_lvt w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XREF_RNL mid_p ref_nl VSSA sky130_fd_pr__res_high_po_0p35 l=265.5 ; 0.55 V at 2 uA
+XREF_RNL mid_p ref_nl VSSA sky130_fd_pr__res_high_po_0p35 l=263.5 ; 0.55 V at 2 uA
 XREF_DNL gp_nl gp_nl ref_nl ref_nl sky130_fd_pr__pfet_01v8_lvt w=8 l=1.2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XREF_KNL gp_nl ibsp_gate VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 2 uA
+XREF_KNL gp_nl IBSP VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 2 uA
 XREF_DW gp_ref gp_ref mid_p mid_p sky130_fd_pr__pfet_01v8_lvt w=8 l=1.2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XREF_ST gp_nh IBSN VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 2 uA
-XREF_RNH gp_nh gp_ref VSSA sky130_fd_pr__res_high_po_0p35 l=588 ; 1.15 V
-XREF_KW1 gp_ref ibsp_gate VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 4 uA, 2 uA of it through DW
-XREF_KW2 gp_ref ibsp_gate VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XREF_RNH gp_nh gp_ref VSSA sky130_fd_pr__res_high_po_0p35 l=585.5 ; 1.15 V
+XREF_KW1 gp_ref IBSP VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 4 uA, 2 uA of it through DW
+XREF_KW2 gp_ref IBSP VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * REFERENCE, NMOS SIDE
-XREF_KS1 src_n ibsp_gate VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 6 uA
-XREF_KS2 src_n ibsp_gate VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XREF_KS3 src_n ibsp_gate VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XREF_KS1 src_n IBSP VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 6 uA
+XREF_KS2 src_n IBSP VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XREF_KS3 src_n IBSP VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XREF_M2 VMPH VMID src_n src_n sky130_fd_pr__nfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit, 2 uA
 XREF_DN1 mid_n mid_n src_n src_n sky130_fd_pr__nfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XREF_DN2 mid_n mid_n src_n src_n sky130_fd_pr__nfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -54,16 +45,22 @@ XREF_RPHN ref_ph mid_n VSSA sky130_fd_pr__res_high_po_0p35 l=270.5 ; 0.55 V
 XREF_SW1 gn_ref IBSN VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 4 uA, 2 uA of it through DWN
 XREF_SW2 gn_ref IBSN VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XREF_DWN gn_ref gn_ref mid_n mid_n sky130_fd_pr__nfet_01v8 w=8 l=1.2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XREF_RNLN gn_ref gn_nl VSSA sky130_fd_pr__res_high_po_0p35 l=281 ; 0.55 V
-XREF_RPLN gn_nl gn_pl VSSA sky130_fd_pr__res_high_po_0p35 l=310.5 ; 0.6 V
-XREF_KPL kpl_d ibsp_gate VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 2 uA
-XREF_CPL gn_pl IBSP kpl_d VSSA sky130_fd_pr__nfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XREF_RNLN gn_ref gn_nl VSSA sky130_fd_pr__res_high_po_0p35 l=279 ; 0.55 V
+XREF_RPLN gn_nl gn_pl VSSA sky130_fd_pr__res_high_po_0p35 l=309.5 ; 0.6 V
+XREF_KPL kpl_d IBSP VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 2 uA
+XREF_CPL gn_pl vcas kpl_d VSSA sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* cascode bias
+* The two sinks whose drains move with VDDA are cascoded, so that their current and
+* the 1.7 V of VHIL do not follow VDDA through channel-length modulation.
+XREF_SCB vcas IBSN VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 2 uA
+XREF_DCB vcas vcas VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 0.95 V, 0.3 V across the sinks
 
 * REFERENCE, HI DOMAIN
-XREF_RHI VDDA ref_hi VSSA sky130_fd_pr__res_high_po_0p35 l=878 ; 1.7 V
+XREF_RHI VDDA ref_hi VSSA sky130_fd_pr__res_high_po_0p35 l=875 ; 1.7 V
 XREF_DHI gp_hi gp_hi ref_hi ref_hi sky130_fd_pr__pfet_01v8_lvt w=8 l=1.2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XREF_KHI khi_d ibsp_gate VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 2 uA
-XREF_CHI gp_hi IBSP khi_d VSSA sky130_fd_pr__nfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XREF_KHI khi_d IBSP VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 2 uA
+XREF_CHI gp_hi vcas khi_d VSSA sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * tap filters
 XCT_NH gp_nh VSSA sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -82,38 +79,30 @@ XRAIL_NPH VDDA gn_ph VMPH VMPH sky130_fd_pr__nfet_01v8 w=48 l=1.2 ad=13.92 as=13
 XRAIL_NNL VMPH gn_nl VMNL VMNL sky130_fd_pr__nfet_01v8 w=24 l=1.2 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; 3 units
 XRAIL_PNL VSSA gp_nl VMNL VMNL sky130_fd_pr__pfet_01v8_lvt w=56 l=1.2 ad=16.24 as=16.24 pd=112.58 ps=112.58 ; 7 units
 XRAIL_NPL VMNL gn_pl VMPL VMPL sky130_fd_pr__nfet_01v8 w=48 l=1.2 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; 6 units
-XRAIL_KPL VMPL ibsp_gate VSSA VSSA sky130_fd_pr__nfet_01v8 w=64 l=3 ad=18.56 as=18.56 pd=128.58 ps=128.58 ; 16 uA pull-down
+XRAIL_KPL VMPL IBSP VSSA VSSA sky130_fd_pr__nfet_01v8 w=64 l=3 ad=18.56 as=18.56 pd=128.58 ps=128.58 ; 16 uA pull-down
 XRAIL_PHI VMNL gp_hi VHIL VHIL sky130_fd_pr__pfet_01v8_lvt w=56 l=1.2 ad=16.24 as=16.24 pd=112.58 ps=112.58 ; 7 units
 
-* decoupling
-* Bottom plates sit on VSSA or VDDA here and in the filters below, so their parasitic
-* needs no element.
+* decoupling, bottom plates on a supply
 XCD_NH1 VMNH VSSA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCD_NH2 VMNH VSSA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCD_NH3 VMNH VSSA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCD_NH4 VMNH VSSA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCD_NH5 VMNH VSSA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCD_NH6 VMNH VSSA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCD_NL1 VMNL VSSA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCD_NL2 VMNL VSSA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCD_NL3 VMNL VSSA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCD_NL4 VMNL VSSA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCD_NL5 VMNL VSSA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCD_NL6 VMNL VSSA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCD_PH1 VMPH VSSA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCD_PH2 VMPH VSSA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCD_PH3 VMPH VSSA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCD_PH4 VMPH VSSA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCD_PH5 VMPH VSSA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCD_PH6 VMPH VSSA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCD_PH7 VMPH VSSA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCD_PL1 VMPL VSSA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCD_PL2 VMPL VSSA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCD_PL3 VMPL VSSA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCD_PL4 VMPL VSSA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCD_PL5 VMPL VSSA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCD_PL6 VMPL VSSA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCD_PL7 VMPL VSSA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCD_HI1 VHIL VDDA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCD_HI2 VHIL VDDA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCD_HI3 VHIL VDDA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
@@ -137,14 +126,11 @@ XLC_P1IP p1 p1_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.
 XLC_P1IN p1 p1_b VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * p1e = PH1E and not HOLD, rising only after ph1e_d so that S2 does not close
-* ahead of the shifted PH1 nets. The delay comes from 60 fF loads rather than long
-* channels, whose gate charge kicks the slow nodes past the rails.
-XLC_ED1P ph1e_1 PH1E VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XLC_ED1N ph1e_1 PH1E VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLC_ED2P ph1e_d ph1e_1 VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XLC_ED2N ph1e_d ph1e_1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLC_EC1 ph1e_1 VSSA sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
-XLC_EC2 ph1e_d VSSA sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+* ahead of the shifted PH1 nets
+XLC_ED1P ph1e_1 PH1E VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLC_ED1N ph1e_1 PH1E VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLC_ED2P ph1e_d ph1e_1 VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLC_ED2N ph1e_d ph1e_1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLC_EPA p1e_b PH1E VDDL VDDL sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XLC_EPB p1e_b ph1e_d VDDL VDDL sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XLC_EPC p1e_b hold_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -185,10 +171,10 @@ XSP_P1LA p1p_a p1p_b VMPH VMPH sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 XSP_P1IB p1p_eb p1_b VMPL VMPL sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XSP_P1CB p1p_b VDDL p1p_eb VMPL sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XSP_P1LB p1p_b p1p_a VMPH VMPH sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSP_P1QP p1p_q p1p_b VMPH VMPH sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XSP_P1QN p1p_q p1p_b VMPL VMPL sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XDP_P1P P1P p1p_b VMPH VMPH sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 0.35 pF
-XDP_P1N P1P p1p_b VMPL VMPL sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XSP_P1QP p1p_q p1p_b VMPH VMPH sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSP_P1QN p1p_q p1p_b VMPL VMPL sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDP_P1P P1P p1p_b VMPH VMPH sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 0.35 pF
+XDP_P1N P1P p1p_b VMPL VMPL sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 XSP_P2IA p2p_ea p2 VMPL VMPL sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XSP_P2CA p2p_a VDDL p2p_ea VMPL sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -196,10 +182,10 @@ XSP_P2LA p2p_a p2p_b VMPH VMPH sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 XSP_P2IB p2p_eb p2_b VMPL VMPL sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XSP_P2CB p2p_b VDDL p2p_eb VMPL sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XSP_P2LB p2p_b p2p_a VMPH VMPH sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSP_P2QP p2p_q p2p_b VMPH VMPH sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XSP_P2QN p2p_q p2p_b VMPL VMPL sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XDP_P2P P2P p2p_b VMPH VMPH sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 0.25 pF
-XDP_P2N P2P p2p_b VMPL VMPL sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XSP_P2QP p2p_q p2p_b VMPH VMPH sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSP_P2QN p2p_q p2p_b VMPL VMPL sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDP_P2P P2P p2p_b VMPH VMPH sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.25 pF
+XDP_P2N P2P p2p_b VMPL VMPL sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 XSP_S3IA s3p_ea s3 VMPL VMPL sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XSP_S3CA s3p_a VDDL s3p_ea VMPL sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -207,10 +193,10 @@ XSP_S3LA s3p_a s3p_b VMPH VMPH sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 XSP_S3IB s3p_eb s3_b VMPL VMPL sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XSP_S3CB s3p_b VDDL s3p_eb VMPL sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XSP_S3LB s3p_b s3p_a VMPH VMPH sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSP_S3QP s3p_q s3p_b VMPH VMPH sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XSP_S3QN s3p_q s3p_b VMPL VMPL sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XDP_S3P S3P s3p_b VMPH VMPH sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 0.08 pF
-XDP_S3N S3P s3p_b VMPL VMPL sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XSP_S3QP s3p_q s3p_b VMPH VMPH sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSP_S3QN s3p_q s3p_b VMPL VMPL sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDP_S3P S3P s3p_b VMPH VMPH sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; 0.08 pF
+XDP_S3N S3P s3p_b VMPL VMPL sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * MIDN SHIFTERS
 XSN_P1IA p1n_ea p1p_b VMNL VMNL sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -219,11 +205,11 @@ XSN_P1LA p1n_a p1n_b VMNH VMNH sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 XSN_P1IB p1n_eb p1p_q VMNL VMNL sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XSN_P1CB p1n_b VMPH p1n_eb VMNL sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XSN_P1LB p1n_b p1n_a VMNH VMNH sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSN_P1QP p1n_q p1n_b VMNH VMNH sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-XSN_P1QN p1n_q p1n_b VMNL VMNL sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XSN_P1RP p1n_r p1n_a VMNH VMNH sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XSN_P1RN p1n_r p1n_a VMNL VMNL sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XDN_P1P P1N p1n_q VMNH VMNH sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 0.2 pF
+XSN_P1QP p1n_q p1n_b VMNH VMNH sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XSN_P1QN p1n_q p1n_b VMNL VMNL sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSN_P1RP p1n_r p1n_a VMNH VMNH sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSN_P1RN p1n_r p1n_a VMNL VMNL sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDN_P1P P1N p1n_q VMNH VMNH sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.2 pF
 XDN_P1N P1N p1n_q VMNL VMNL sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 XSN_P2IA p2n_ea p2p_b VMNL VMNL sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -232,11 +218,11 @@ XSN_P2LA p2n_a p2n_b VMNH VMNH sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 XSN_P2IB p2n_eb p2p_q VMNL VMNL sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XSN_P2CB p2n_b VMPH p2n_eb VMNL sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XSN_P2LB p2n_b p2n_a VMNH VMNH sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSN_P2QP p2n_q p2n_b VMNH VMNH sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-XSN_P2QN p2n_q p2n_b VMNL VMNL sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XSN_P2RP p2n_r p2n_a VMNH VMNH sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XSN_P2RN p2n_r p2n_a VMNL VMNL sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XDN_P2P P2N p2n_q VMNH VMNH sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 0.15 pF
+XSN_P2QP p2n_q p2n_b VMNH VMNH sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XSN_P2QN p2n_q p2n_b VMNL VMNL sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSN_P2RP p2n_r p2n_a VMNH VMNH sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSN_P2RN p2n_r p2n_a VMNL VMNL sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDN_P2P P2N p2n_q VMNH VMNH sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 0.15 pF
 XDN_P2N P2N p2n_q VMNL VMNL sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 XSN_S3IA s3n_ea s3p_b VMNL VMNL sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -245,9 +231,9 @@ XSN_S3LA s3n_a s3n_b VMNH VMNH sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 XSN_S3IB s3n_eb s3p_q VMNL VMNL sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XSN_S3CB s3n_b VMPH s3n_eb VMNL sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XSN_S3LB s3n_b s3n_a VMNH VMNH sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSN_S3QP s3n_q s3n_b VMNH VMNH sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-XSN_S3QN s3n_q s3n_b VMNL VMNL sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XDN_S3P S3N s3n_q VMNH VMNH sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.05 pF
+XSN_S3QP s3n_q s3n_b VMNH VMNH sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XSN_S3QN s3n_q s3n_b VMNL VMNL sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDN_S3P S3N s3n_q VMNH VMNH sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; 0.05 pF
 XDN_S3N S3N s3n_q VMNL VMNL sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * HI SHIFTERS
@@ -257,10 +243,10 @@ XSH_P1LA p1h_a p1h_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=
 XSH_P1IB p1h_eb p1n_q VHIL VHIL sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XSH_P1CB p1h_b VMNH p1h_eb VHIL sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XSH_P1LB p1h_b p1h_a VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XSH_P1QP P1HP p1h_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XSH_P1QP P1HP p1h_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XSH_P1QN P1HP p1h_b VHIL VHIL sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XSH_P1OP P1HN P1HP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XSH_P1ON P1HN P1HP VHIL VHIL sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XSH_P1ON P1HN P1HP VHIL VHIL sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 XSH_P2IA p2h_ea p2n_r VHIL VHIL sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XSH_P2CA p2h_a VMNH p2h_ea VHIL sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -268,10 +254,10 @@ XSH_P2LA p2h_a p2h_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=
 XSH_P2IB p2h_eb p2n_q VHIL VHIL sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XSH_P2CB p2h_b VMNH p2h_eb VHIL sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XSH_P2LB p2h_b p2h_a VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XSH_P2QP P2HP p2h_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XSH_P2QP P2HP p2h_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XSH_P2QN P2HP p2h_b VHIL VHIL sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XSH_P2OP P2HN P2HP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XSH_P2ON P2HN P2HP VHIL VHIL sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XSH_P2ON P2HN P2HP VHIL VHIL sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * LO LOGIC, TEST MODE
 * x = TM != 0 and (HOLD or PRE), the only state in which the clamps open
@@ -334,72 +320,25 @@ XTN_CL TCN VMNL VMNH VMNH sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.121
 
 * BUS GATES
 XTB_PD TBP z VMPL VMPL sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTB_PL TBP VSSA VMNL VMNL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 0.1 to 2 uA, in test mode only
-XTB_WU VMPL x TBW VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTB_WD TBW ibsp_gate VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.5 uA, slow fall
+XTB_PL TBP VSSA VMNL VMNL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 0.05 to 0.5 uA
+XTB_WU VMPL x TBW VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTB_WD TBW IBSP VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.5 uA, slow fall
 * TBN swings 0 V, VDDL or VMPH. Its supply tbn_supply moves to VMPH only after TCP has
 * risen through its weak load, which is long after TBW has reached VMPL, and it drops
-* as soon as TCP falls, well before the 0.5 uA sink lets TBW follow. The pull-down
-* waits for z_late so that TBN never sits 1.8 V under tbn_supply.
-XTB_SL tbn_supply TCP VDDL VMPH sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* as soon as TCP falls, well before the 0.5 uA sink lets TBW follow.
+XTB_SL tbn_supply TCP VDDL VMPH sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTB_SH tbn_supply tbn_high_b VMPH VMPH sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XTB_HIP tbn_high_b TCP VMPH VMPH sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTB_HIN tbn_high_b TCP VMPL VMPL sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTB_GP tbn_gate z VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTB_GN tbn_gate z VMPL VMPL sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTB_NP TBN tbn_gate tbn_supply VMPH sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; off while TM = 0
-XTB_NK TBN VDDL tbn_e VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTB_DP z_late z VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; with 0.1 pF, about 3 ns, tbn_supply drops first
-XTB_DN z_late z VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTB_DC z_late VSSA sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XTB_ND tbn_e z_late VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTB_NP TBN VMPL tbn_supply VMPH sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, loses to the pull-down
+XTB_NK TBN VDDL tbn_e VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTB_ND tbn_e z_b VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; slow, tbn_supply drops first
 
-* KICK LOADS
-* The nodes between stacked devices float while both are off, and the nets into the
-* wide low-Vt inputs take their channel charge. Each is loaded so that no edge kicks
-* it more than 0.1 V past a rail, where it would forward-bias its junction.
-XCK_P1P_EA p1p_ea VSSA sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-XCK_P1P_EB p1p_eb VSSA sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-XCK_P1N_EA p1n_ea VSSA sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCK_P1N_EB p1n_eb VSSA sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCK_P2P_EA p2p_ea VSSA sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-XCK_P2P_EB p2p_eb VSSA sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-XCK_P2N_EA p2n_ea VSSA sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCK_P2N_EB p2n_eb VSSA sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCK_S3P_EA s3p_ea VSSA sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-XCK_S3P_EB s3p_eb VSSA sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-XCK_S3N_EA s3n_ea VSSA sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCK_S3N_EB s3n_eb VSSA sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCK_P1H_EA p1h_ea VSSA sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCK_P1H_EB p1h_eb VSSA sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCK_P2H_EA p2h_ea VSSA sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCK_P2H_EB p2h_eb VSSA sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCK_TM2_N tm2_n VSSA sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCK_P1_N p1_n VSSA sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCK_P1E_N1 p1e_n1 VSSA sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCK_P1E_N2 p1e_n2 VSSA sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCK_S3_N s3_n VSSA sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCK_P2_P p2_p VSSA sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCK_Z_P z_p VSSA sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCK_TM3_N tm3_n VSSA sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCK_HP_P hp_p VSSA sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCK_X_P x_p VSSA sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCK_X x VSSA sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCK_P1 p1 VSSA sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCK_P1_B p1_b VSSA sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCK_P2 p2 VSSA sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCK_P2_B p2_b VSSA sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCK_S3 s3 VSSA sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCK_S3_B s3_b VSSA sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCK_TBN_E tbn_e VSSA sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCK_TBN_GATE tbn_gate VSSA sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCK_S3N_Q s3n_q VSSA sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCK_P1N_Q p1n_q VSSA sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCK_P2N_Q p2n_q VSSA sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCK_P1N_R p1n_r VSSA sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCK_P2N_R p2n_r VSSA sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCK_Z z VSSA sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCK_TBN_HIGH_B tbn_high_b VSSA sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+* WELLS
+* Isolated p-wells in one deep n-well on VDDA, with estimated sizes. Areas are in m2
+* and perimeters in m, because with um units the kit's 0.9 nohm series resistance
+* stalls the ngspice operating point. The junction capacitance is then negligible,
+* as it is against the decoupling, and the diodes serve the forward-bias check.
 
 * WIRE LOADS
 * estimated routing to the switches

@@ -29,7 +29,55 @@ readout onto the analog test bus for production test.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (every block as transistors, estimated wire loads), in
+the sign-off run of 2026-12-25 (`signoff run signoff/bagstack.toml`) at the corners tt (3.3 V,
+27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 105 C) and ff_hot (3.6 V, 105 C). A range gives
+the spread over those corners. Rows marked open are listed in signoff/pending with their reason.
+
+| row | bench | limit | result | status |
+|---|---|---|---|---|
+| function_tt | stage, tt | 1.98 to 2.02 V step | 2.0005 V | met |
+| function | stage | 1.98 to 2.02 V step | 1.9987 to 2.0005 V | met |
+| gain_error | gain | +-0.2 % | -0.066 to +0.014 % | met |
+| gain_error_mismatch | gain, 10 samples a corner | +-0.2 % | -0.151 to +0.032 % in 38 of 40 runs | open |
+| settling | stage | 2 mV at 80 ns | 0 to 0.011 mV | met |
+| phase_margin | loop | 60 deg | 83.1 to 84.9 deg | met |
+| cmfb_margin | loop, amplify-phase estimate | 50 deg | 86.3 to 86.5 deg | met |
+| psrr | psrr, 8 samples a corner | 55 dB | 77.9 dB worst, 30 of 32 runs | open |
+| stress_v | stress, 3.6 V | 1.8 V | 2.62 to 2.67 V | open |
+| stress_wells | stress, 3.6 V | 0 junctions | 67 to 105 | open |
+| mux_gain | mux | 0.1 % | 0.0019 to 0.028 % | met |
+| mux_gain_ss_cold_3v6 | mux, ss_cold at 3.6 V | 0.1 % | 0.020 % | met |
+| power | power, tt | 4 mW | 2.08 mW | met |
+| startup_cm | ramp, 1 and 10 us | 25 mV | 8.1 to 37.0 mV | open |
+| startup_gain | ramp, 1 and 10 us | 20 mV | 0.07 to 0.11 mV | met |
+| model_agreement, thd | model | 0.05 %, -74 dBc | model not built | open |
+| ramp_stress_v (stretch) | ramp, 3.6 V | 1.8 V | 2.62 to 3.60 V | open |
+| ramp_stress_wells (stretch) | ramp, 3.6 V | 0 junctions | 105 to 130 | open |
+| logic and flow rows | seq_tb, seq_flow | | sequencer not built | open |
+
+The stage settles to microvolts within the 80 ns because the loop crosses over at 29 MHz
+(83 degrees) and the slewing takes under 10 ns. The open stress rows come from the switch
+drivers (design notes). The plots are drawn by doc/plots/make_plots.py from schematic runs at
+tt: doc/plots/stage_step.png and doc/plots/loop_gain.png.
+
+CPU time of one run at tt on this machine (ngspice alone, one thread):
+
+| bench | simulated | CPU seconds |
+|---|---|---|
+| stage | 4.2 us | 17.4 |
+| gain | 2.4 us | 12.7 |
+| loop | 3.0 us and two AC sweeps | 18.0 |
+| psrr | 6.8 us | 24.9 |
+| stress | 5.4 us | 22.6 |
+| mux | 7.0 us | 20.9 |
+| power | 3.0 us | 16.7 |
+| ramp, 1 us | 6.2 us | 24.4 |
+| ramp, 10 us | 15.2 us | 49.2 |
+
+The whole stage costs about 4 CPU seconds per simulated microsecond (stage bench, 17.4 s for
+4.2 us, including both operating points), against a budget of 15. The whole sign-off run took
+7 minutes on 8 cores and 52 CPU minutes.
 
 ## Set-up and use
 
