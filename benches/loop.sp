@@ -56,6 +56,8 @@ ROFN ofn ctrlc {rctrl}
 * START SETTLED (design review R6)
 .param ctrl0 = {vdd-1.3}
 .ic v(outp)={vdd/2} v(outn)={vdd/2} v(ctrlc)={ctrl0}
+* switch-driver rails near their values, for the latches of the drivers
+.nodeset v(vmnl)={vdd/2-0.55} v(vmnh)={vdd/2+1.15} v(vmph)={vdd/2+0.55} v(vmpl)={vdd/2-1.15} v(vhil)={vdd-1.7}
 
 .control
 save v(outp) v(outn) v(vcmref) v(ctrlc) v(vgpf) v(vgnf) v(vgpi) v(vgni) v(ctrli)
