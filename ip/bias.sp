@@ -59,4 +59,13 @@ XCP1 VDDA VCP1 sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF
 XCP2 VDDA VCP2 sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF
 XCN1 VCN1 VSSA sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF
 XCN2 VCN2 VSSA sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF
+
+* WIRE LOADS
+CW1 VCN1 VSSA 20f ; estimated route to the OTA
+CW2 VCN2 VSSA 20f ; estimated route to the OTA
+CW3 VCP1 VSSA 20f ; estimated route to the OTA
+CW4 VCP2 VSSA 20f ; estimated route to the OTA
+CW5 VICM VSSA 30f ; estimated route to S2
+CW6 VMID VSSA 30f ; estimated route to swdrv
+CW7 VRD VSSA 20f ; estimated route to tmux
 .ends bias

@@ -76,8 +76,9 @@ CPU time of one run at tt on this machine (ngspice alone, one thread):
 | ramp, 10 us | 15.2 us | 49.2 |
 
 The whole stage costs about 4 CPU seconds per simulated microsecond (stage bench, 17.4 s for
-4.2 us, including both operating points), against a budget of 15. The whole sign-off run took
-7 minutes on 8 cores and 52 CPU minutes.
+4.2 us, including both operating points), against a budget of 15. In the clean-clone run of
+`bash .ci/run` on 2026-12-25 the tests took 8 s and the whole sign-off 7.2 minutes on 8 cores
+(54 CPU minutes).
 
 ## Set-up and use
 
