@@ -94,3 +94,10 @@ rails did not rescue the later revision. We keep the earlier one, every bench se
 with .nodeset, and each bench is limited to 5 minutes (the ramp bench to 10), so that a run
 that loses its operating point fails instead of stalling CI. The improvements above have to be
 brought back one at a time with the operating point checked after each.
+
+Mux gain read 0.3 % off through a wrong input reading
+-----------------------------------------------------
+The first mux bench took the normal-mode input from the pins 3 ns after PH1 fell, while the
+charge of S1 still flowed through the 50 ohm sources, and read 0.24923 V instead of 0.25 V.
+gain_dev_pct came out 0.32 % at tt. The gain and mux benches now read the input at the
+sources, ahead of the 50 ohm, and the mux bench reads 0.0087 % at tt.

@@ -50,7 +50,7 @@ Serious findings
      - 1 Gohm from VGP and VGN to VICM. The refresh capacitors are replaced by their average,
        1/(Cr fclk) from OUTP - (VOCM - VCMREF) to the control node for each side, because a
        path to VCMREF alone leaves the output common mode undefined (design notes).
-     - loop bench prints op_err_mv: 1.2 mV in a development run at tt; in the sign-off run 3.5 and 4.0 mV at ss_hot and ff_hot, but 72 and 68 mV at ss_cold and tt, where the operating point converged only through ngspice's transient fallback. Open and listed
+     - loop bench prints op_err_mv: 1.2 mV in a development run at tt; in the sign-off run 3.5 and 4.0 mV at ss_hot and ff_hot, but 70 and 68 mV at ss_cold and tt, where the operating point converged only through ngspice's transient fallback. Open and listed
    * - R6
      - Transient benches start from a floating operating point and read before the CMFB settles.
      - serious
@@ -111,7 +111,7 @@ Minor findings
      - 110 transients fit 30 minutes only below 15 CPU seconds per simulated microsecond.
      - minor
      - Benches stay under 10 us except the 10 us ramp, at a 2 ns print step.
-     - CI log: about 4 CPU seconds per simulated microsecond (stage bench, 17.4 s for 4.2 us); the whole sign-off run took 7 minutes on 8 cores and 52 CPU minutes
+     - CI log: about 4 CPU seconds per simulated microsecond (stage bench, 17.4 s for 4.2 us); the whole sign-off took 6.4 minutes on 8 cores and 48 CPU minutes in the clean-clone CI run
 
 Second reading
 --------------

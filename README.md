@@ -43,17 +43,17 @@ the spread over those corners. Rows marked open are listed in signoff/pending wi
 | settling | stage | 2 mV at 80 ns | 0 to 0.011 mV | met |
 | phase_margin | loop | 60 deg | 83.1 to 84.9 deg | met |
 | cmfb_margin | loop, amplify-phase estimate | 50 deg | 86.3 to 86.5 deg | met |
-| psrr | psrr, 8 samples a corner | 55 dB | 77.9 dB worst, 30 of 32 runs | open |
+| psrr | psrr, 8 samples a corner | 55 dB | 78.0 dB worst, 30 of 32 runs | open |
 | stress_v | stress, 3.6 V | 1.8 V | 2.62 to 2.67 V | open |
 | stress_wells | stress, 3.6 V | 0 junctions | 67 to 105 | open |
 | mux_gain | mux | 0.1 % | 0.0019 to 0.028 % | met |
 | mux_gain_ss_cold_3v6 | mux, ss_cold at 3.6 V | 0.1 % | 0.020 % | met |
 | power | power, tt | 4 mW | 2.08 mW | met |
-| startup_cm | ramp, 1 and 10 us | 25 mV | 8.1 to 37.0 mV | open |
-| startup_gain | ramp, 1 and 10 us | 20 mV | 0.07 to 0.11 mV | met |
+| startup_cm | ramp, 1 and 10 us | 25 mV | 8.4 to 36.9 mV | open |
+| startup_gain | ramp, 1 and 10 us | 20 mV | 0.087 to 0.107 mV | met |
 | model_agreement, thd | model | 0.05 %, -74 dBc | model not built | open |
 | ramp_stress_v (stretch) | ramp, 3.6 V | 1.8 V | 2.62 to 3.60 V | open |
-| ramp_stress_wells (stretch) | ramp, 3.6 V | 0 junctions | 105 to 130 | open |
+| ramp_stress_wells (stretch) | ramp, 3.6 V | 0 junctions | 105 to 133 | open |
 | logic and flow rows | seq_tb, seq_flow | | sequencer not built | open |
 
 The stage settles to microvolts within the 80 ns because the loop crosses over at 29 MHz
@@ -77,8 +77,8 @@ CPU time of one run at tt on this machine (ngspice alone, one thread):
 
 The whole stage costs about 4 CPU seconds per simulated microsecond (stage bench, 17.4 s for
 4.2 us, including both operating points), against a budget of 15. In the clean-clone run of
-`bash .ci/run` on 2026-12-25 the tests took 8 s and the whole sign-off 7.2 minutes on 8 cores
-(54 CPU minutes).
+`bash .ci/run` on 2026-12-25 the tests took 6 s and the whole sign-off 6.4 minutes on 8 cores
+(48 CPU minutes).
 
 ## Set-up and use
 
