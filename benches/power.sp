@@ -18,11 +18,7 @@ RINN inns inn 50
 
 xdut vdda 0 vddl inp inn outp outn vocm iref ph1 ph1e ph2 hold tm0 tm1 pre atb0 atb1 bagstack
 
-* START SETTLED (design review R6)
-.param ctrl0 = {vdd-1.3}
-.ic v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.ctrl)={ctrl0}
-* switch-driver rails near their values, for the latches of the drivers
-.nodeset v(xdut.vmnl)={vdd/2-0.55} v(xdut.vmnh)={vdd/2+1.15} v(xdut.vmph)={vdd/2+0.55} v(xdut.vmpl)={vdd/2-1.15} v(xdut.vhil)={vdd-1.7}
+.include $ROOT/benches/include/settled.sp
 
 .control
 save v(vdda) v(vddl) v(iref) v(ph1s) v(ph1es) v(ph2s) i(VDDA) i(VDDL) i(VPH1) i(VPH1E) i(VPH2) v(xdut.vcmref)

@@ -78,7 +78,7 @@ Minor findings
    * - R8
      - S2 at VICM with a standard PMOS has no drive.
      - minor
-     - S2's PMOS is pfet_01v8_lvt, L = 0.35 um, with its n-well and the NMOS p-well on VICM.
+     - S2's PMOS is pfet_01v8_lvt, L = 0.35 um, with its n-well on VICM. The S2 NMOS p-well is on VMPL, which keeps 0.4 V of margin to a low VGP.
      - stage bench at ss_cold: step_v 1.9999 V at ss_cold
    * - R9
      - 95 ns phases did not fill the period, and the clocks swung 1.8 V at vddl = 1.62 V.
