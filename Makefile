@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/bagstack.toml
 
-.PHONY: setup stage test signoff sizing blocks clean
+.PHONY: setup stage test signoff sizing blocks gds layout-plot crossings overrange clean
 
 $(PY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -30,6 +30,28 @@ sizing: $(PY)
 # block benches outside sign-off, at tt
 blocks:
 	for deck in benches/blocks/*.sp; do ngspice -b $$deck || exit 1; done
+
+# drawn OTA core, and its picture for the documents
+gds: $(PY)
+	$(PY) layout/ota_core.py build/gds/ota_core.gds
+
+layout-plot: gds
+	$(PY) doc/plots/layout_plot.py build/gds/ota_core.gds doc/plots/ota_core_layout.png
+
+# shortest bench of each block at the crossings of the ranges, outside CI
+CROSSINGS := benches/crossings/run.sh
+crossings: $(PY)
+	$(CROSSINGS) build/crossings \
+	  "loop ss_cold_3v6" "loop ff_hot_3v0" "loop ff_hot_rchigh" "loop ss_cold_rclow" \
+	  "gain ss_cold_3v6" "gain ff_hot_3v0" "gain ff_hot_rchigh" "gain ss_cold_rclow" \
+	  "stress ss_cold_3v6" "stress ff_hot_rchigh" "stress ss_cold_rclow vdd=3.6" \
+	  "mux ss_cold_3v6" "mux ff_hot_3v0" "mux ff_hot_rchigh" "mux ss_cold_rclow" \
+	  "ramp ss_cold_3v6 ramp_us=1" "ramp ff_hot_3v0 ramp_us=1" \
+	  "ramp ff_hot_rchigh ramp_us=1" "ramp ss_cold_rclow ramp_us=1"
+
+# the stage at 1.2 times full scale, once, outside CI
+overrange: $(PY)
+	$(CROSSINGS) build/overrange "overrange tt" "overrange ff_hot"
 
 clean:
 	rm -rf build runs

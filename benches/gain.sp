@@ -21,11 +21,7 @@ xdut vdda 0 vddl inp inn outp outn vocm iref ph1 ph1e ph2 hold tm0 tm1 pre atb0 
 .include $ROOT/benches/include/settled.sp
 
 .control
-save v(outp) v(outn) v(vocm) v(inps) v(inns) v(xdut.vcmref)
-op
-let ctrlref = v(xdut.vcmref)
-alterparam ctrl0 = $&ctrlref
-reset
+save v(outp) v(outn) v(vocm) v(inps) v(inns) v(xdut.ctrl) v(xdut.vcmref)
 tran 2n 2.4u
 let vod = v(outp) - v(outn)
 let vid = v(inps) - v(inns)
@@ -36,10 +32,16 @@ meas tran vid_plus find vid at=1000n
 meas tran vid_minus find vid at=2200n
 meas tran vcm_read find vcm at=2397.4n
 meas tran vocm_read find v(vocm) at=2397.4n
+meas tran ctrl_read find v(xdut.ctrl) at=2397.4n
+meas tran vcmref_read find v(xdut.vcmref) at=2397.4n
 let gain = (vod_plus - vod_minus)/(vid_plus - vid_minus)
 let err_pct = 100*(gain/4 - 1)
 let cm_err_mv = 1000*abs(vcm_read - vocm_read)
+
+* the share of the CM error that comes from VCMREF against the balance point of M9
+let balance_mv = 1000*(ctrl_read - vcmref_read)
 echo "err_pct = $&err_pct"
 echo "cm_err_mv = $&cm_err_mv"
+echo "balance_mv = $&balance_mv"
 .endc
 .end

@@ -1,18 +1,31 @@
 * loop: differential and common-mode loop gain with the switches frozen in the amplify phase
 .include $ROOT/ip/ota.sp
+.include $ROOT/ip/ota_stack.sp
+.include $ROOT/ip/cmfb.sp
+.include $ROOT/ip/bias.sp
+.include $ROOT/ip/gainnet.sp
+.include $ROOT/ip/swdrv.sp
+.include $ROOT/ip/tmux.sp
 .include $ROOT/benches/include/supplies.sp
 VDDA vdda 0 {vdd}
 
-* CLOCKS, amplify phase first so the operating point is the frozen amplify phase
-VPH1 ph1s 0 pulse(0 {vddl} 100n 0.2n 0.2n 97.3n 200n)
-VPH1E ph1es 0 pulse(0 {vddl} 100n 0.2n 0.2n 96.3n 200n)
-VPH2 ph2s 0 pulse({vddl} 0 97.5n 0.2n 0.2n 102.3n 200n)
+* CLOCKS, amplify phase first
+* In the transient PH1 and PH1E are also high for the first 0.2 ns, so that every switch is
+* closed in its operating point and each plate starts at its level. The AC deck (acrun = 1) holds
+* the sources where the held transient ends: HOLD, PH1 and PH1E high, PH2 low.
+.param acrun = 0
+VPH1 ph1s ph1start pulse(0 {vddl} 100n 0.2n 0.2n 97.3n 200n)
+VPH1START ph1start 0 pwl(0 {vddl} 0.2n 0)
+VPH1E ph1es ph1estart pulse(0 {vddl} 100n 0.2n 0.2n 96.3n 200n)
+VPH1ESTART ph1estart 0 pwl(0 {vddl} 0.2n 0)
+VPH2 ph2s ph2start pulse({vddl} 0 97.5n 0.2n 0.2n 102.3n 200n)
+VPH2START ph2start 0 pwl(0 {-acrun*vddl} 0.2n 0)
 RPH1 ph1s ph1 100
 RPH1E ph1es ph1e 100
 RPH2 ph2s ph2 100
 
 * TEST CONTROLS, HOLD keeps the amplify phase of period 11 for 1 us in the transient
-VHOLD holds 0 pwl(0 0 2050n 0 2051n {vddl})
+VHOLD holds 0 pwl(0 {acrun*vddl} 2050n {acrun*vddl} 2051n {vddl})
 RHOLD holds hold 100
 VTM0 tm0 0 0
 VTM1 tm1 0 0
@@ -23,19 +36,21 @@ VINP inp 0 {vdd/2}
 VINN inn 0 {vdd/2}
 
 * STAGE, wired as bagstack with the loops opened at the OTA inputs and the CMFB control
-xbias vdda 0 iref rden vbp vcp1 vcp2 vcn1 vcn2 vicm vmid vcmref ibsn ibsp vrd bias
+xbias vdda 0 iref rden vbp vcp1 vcp2 vcn1 vcn2 vicm vmid vcmref ibsn ibsp vrd vs2nw bias
 xota vdda 0 vgpi vgni outp outn ctrli vbp vcp1 vcp2 vcn1 vcn2 ota
 xcmfb vdda 0 outp outn vocm vcmref ctrlc p1n p1p p2n p2p p1hn p1hp p2hn p2hp vmnl vmph vhil cmfb
-xgain vdda 0 inp inn vgpf vgnf outp outn vocm vicm p1n p1p p1en p1ep p2n p2p s3n s3p vmnl vmph vmpl gainnet
-xdrv vdda 0 vddl vmid ibsn ibsp ph1 ph1e ph2 hold tm0 tm1 pre
+xgain vdda 0 inp inn vgpf vgnf outp outn vocm vicm p1n p1p p1en p1ep p2n p2p s3n s3p vmnl vmph vs2nw gainnet
+xdrv vdda 0 vddl ibsn ibsp ph1 ph1e ph2 hold tm0 tm1 pre
 + p1n p1p p1en p1ep p2n p2p s3n s3p p1hn p1hp p2hn p2hp
-+ ton top tcn tcp tpn tpp trn trp tbp tbn tbw rden
-+ vmnh vmnl vmph vmpl vhil swdrv
-xmux vdda 0 outp outn vrd vocm atb0 atb1 ton top tcn tcp tpn tpp trn trp tbp tbn tbw
-+ vmnh vmnl vmph vmpl tmux
++ ton top tcn tcp tpn tpp trn trp tbp tbn tbw tbc rden
++ vmnh vmnl vmph vmpl vhil vcl vpb swdrv
+xmux vdda 0 outp outn vrd atb0 atb1 ton top tcn tcp tpn tpp trn trp tbp tbn tbw tbc
++ vmnh vmnl vmph vmpl vcl vpb tmux
 
 * LOOP BREAKS AND BENCH-ONLY DC PATHS (design review R5)
-.param lbreak = 1e6 cbreak = 1 rdc = 1g rctrl = {1/(0.125p*5meg)} acdm = 1 accm = 0
+* Shorted in the held transient, open in the AC deck (acrun = 1).
+.param lbreak = {acrun*1e6 + (1 - acrun)*1e-12} cbreak = {acrun + (1 - acrun)*1e-18} rdc = {acrun*1e9 + (1 - acrun)*1e18}
+.param rctrl = {acrun*1.6e6 + (1 - acrun)*1e18} rload = {acrun*1e-3 + (1 - acrun)*1e15} acdm = 1 accm = 0
 LBP vgpf vgpi {lbreak}
 LBN vgnf vgni {lbreak}
 LBC ctrlc ctrli {lbreak}
@@ -53,25 +68,32 @@ EOFN ofn 0 value={v(outn) - v(vocm) + v(vcmref)}
 ROFP ofp ctrlc {rctrl}
 ROFN ofn ctrlc {rctrl}
 
-* START SETTLED (design review R6)
-.param ctrl0 = {vdd-1.3}
-.ic v(outp)={vdd/2} v(outn)={vdd/2} v(ctrlc)={ctrl0}
+* OTA INPUT LOAD ON THE NETWORK SIDE OF THE BREAKS
+* A second OTA with its own bias presents the OTA's input and control capacitance to the
+* summing nodes and the CMFB. Its outputs copy the real ones, so its inner nodes move as
+* those of the OTA in the loop. It is switched in (rload) for the AC runs only. In the held
+* transient its inputs are held at their levels (rhold), because at 105 C leakage moves a
+* node held by 1 Gohm by volts.
+.param rhold = {acrun*1e15 + (1 - acrun)*1e3}
+IREFL 0 irefl 20u
+RIREFL irefl 0 10meg
+xbiasl vdda 0 irefl rdenl vbpl vcp1l vcp2l vcn1l vcn2l vicml vmidl vcmrefl ibsnl ibspl vrdl vs2nwl bias
+xotal vdda 0 vgpl vgnl outpl outnl ctrll vbpl vcp1l vcp2l vcn1l vcn2l ota
+RLP vgpf vgpl {rload}
+RLN vgnf vgnl {rload}
+RLC ctrlc ctrll {rload}
+RLPB vgpl vicml {rhold}
+RLNB vgnl vicml {rhold}
+RLCB ctrll vcmrefl {rhold}
+ELP outpl 0 outp 0 1
+ELN outnl 0 outn 0 1
+
 * switch-driver rails near their values, for the latches of the drivers
 .nodeset v(vmnl)={vdd/2-0.55} v(vmnh)={vdd/2+1.15} v(vmph)={vdd/2+0.55} v(vmpl)={vdd/2-1.15} v(vhil)={vdd-1.7}
 
 .control
-save v(outp) v(outn) v(vcmref) v(ctrlc) v(vgpf) v(vgnf) v(vgpi) v(vgni) v(ctrli)
-
 * held amplify phase in the real circuit: breaks shorted, DC paths removed
-op
-let ctrlref = v(vcmref)
-alterparam ctrl0 = $&ctrlref
-alterparam lbreak = 1e-12
-alterparam cbreak = 1e-18
-alterparam rdc = 1e18
-alterparam rctrl = 1e18
-reset
-tran 2n 3.0u
+tran 2n 3.0u 2.98u
 meas tran tr_outp find v(outp) at=2990n
 meas tran tr_outn find v(outn) at=2990n
 meas tran tr_ctrl find v(ctrlc) at=2990n
@@ -79,12 +101,13 @@ set tr_outp = "$&tr_outp"
 set tr_outn = "$&tr_outn"
 set tr_ctrl = "$&tr_ctrl"
 
-* frozen amplify phase with the breaks and DC paths
-alterparam lbreak = 1e6
-alterparam cbreak = 1
-alterparam rdc = 1g
-alterparam rctrl = 1.6meg
-reset
+* frozen amplify phase with the breaks, the DC paths and the input load
+* ngspice does not find this operating point from scratch at every corner, so the AC deck
+* starts its Newton iterations from the node voltages at the end of the held transient.
+set filetype = ascii
+write held.raw
+shell python3 $ROOT/benches/include/held_nodeset.py held.raw loop_ac.sp
+source loop_ac.sp
 op
 let op_outp = v(outp)
 let op_outn = v(outn)

@@ -26,10 +26,6 @@ xdut vdda 0 vddl inp inn outp outn vocm iref ph1 ph1e ph2 hold tm0 tm1 pre atb0 
 
 .control
 save v(outp) v(outn) v(atb0) v(atb1) v(inps) v(inns) v(xdut.vcmref)
-op
-let ctrlref = v(xdut.vcmref)
-alterparam ctrl0 = $&ctrlref
-reset
 tran 2n 7.0u
 let vod = v(outp) - v(outn)
 let vid = v(inps) - v(inns)

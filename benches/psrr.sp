@@ -23,11 +23,7 @@ xdut vdda 0 vddl inp inn outp outn vocm iref ph1 ph1e ph2 hold tm0 tm1 pre atb0 
 .include $ROOT/benches/include/settled.sp
 
 .control
-save v(outp) v(outn) v(xdut.vcmref)
-op
-let ctrlref = v(xdut.vcmref)
-alterparam ctrl0 = $&ctrlref
-reset
+save v(outp) v(outn)
 tran 2n 6.8u
 let vod = v(outp) - v(outn)
 

@@ -24,10 +24,6 @@ xdut vdda 0 vddl inp inn outp outn vocm iref ph1 ph1e ph2 hold tm0 tm1 pre atb0 
 
 .control
 save v(outp) v(outn) v(vocm) v(xdut.ctrl) v(xdut.vcmref)
-op
-let ctrlref = v(xdut.vcmref)
-alterparam ctrl0 = $&ctrlref
-reset
 tran 2n 4.2u
 let vod = v(outp) - v(outn)
 let vcm = (v(outp) + v(outn))/2

@@ -48,7 +48,9 @@ plates float in the operating point, held only by the latches of the switch driv
 sign-off start-up file some mismatch samples of the gain bench failed gmin and source stepping,
 fell back to a transient operating point and ran for more than 25 minutes. The configuration
 now sets ``rshunt=1e11`` (100 Gohm from every node to ground), with which the failing sample
-converges in 5 s. It leaks 10 pA per volt, far below the junction leakage at 105 C.
+converges in 5 s. It leaks 10 pA per volt, far below the junction leakage at 105 C. The clocked benches now
+start with every switch closed, so these nodes no longer float in the operating point (see
+"Benches started with every switch open" below).
 
 Stress checker out of memory on a whole-stage raw file
 ------------------------------------------------------
@@ -65,22 +67,27 @@ block bench (benches/blocks/swdrv_tb.sp) the MIDN, MIDP and HI spans are 1.70 to
 and 3.0 to 3.6 V, but reach 1.85 V at ff and 105 C and 1.96 to 1.98 V at ss with high resistors
 and 105 C, against 1.7 V. The fix is a reference current of the form V/R on the same resistor
 type (for example VDDL across a res_high_po), so that the offsets become a ratio of resistors.
-It is not built yet, so the stress rows stay open.
+The driver now takes every rail as a tap of one res_high_po string across VDDA (MIDN and HI
+34/72 of VDDA, MIDP 33/72), so each span is a ratio of like resistors. At 3.6 V the spans lie
+within 1.616 to 1.706 V over nine corners and crossings of the block's operating point, and
+high against low resistors differ by under 1 mV.
 
 Test-mux inrush from VMNL
 -------------------------
 In the clamp-level step of a gain check the middle-node clamps charge the 50 pF bus from
 VMNL. The VMNL buffer is class A and droops by about 270 mV for 0.5 us (block bench with the
 bus load emulated as 50 pF through 3 kohm), which stretches the MIDN span to about 1.9 V.
-Either the first precharge step must come through a current-limited path or from the VOCM
-buffer. This is open and listed.
+The bus charge now comes from two buffers of its own (see "Domain rail carried the bus
+charge" below).
 
 Bus NMOS gate at VDDL in the clamp-level step
 ---------------------------------------------
 With its p-well at 0 V, the bus NMOS gate at VDDL gives a VGB of exactly 1.8 V at the 1.8 V
 corners, at the specification's limit and over the 1.7 V design rule. The gate level of that
 step must come from a rail no higher than 1.7 V above the p-well (VMNL serves, because it
-still lifts the bus above VMPL). This is open and listed.
+still lifts the bus above VMPL). In the clamp-level step TBN now rests on VMPL through
+400 kohm, 0.7 V above the p-well at 3.6 V, and it is pulled to VMPH only while the bus is
+read, with the p-well lifted first.
 
 Switch-driver revision that lost its operating point
 ----------------------------------------------------
@@ -93,7 +100,9 @@ is the one in ip/swdrv.sp, converged in five of six of those same decks. Node se
 rails did not rescue the later revision. We keep the earlier one, every bench sets the rails
 with .nodeset, and each bench is limited to 5 minutes (the ramp bench to 10), so that a run
 that loses its operating point fails instead of stalling CI. The improvements above have to be
-brought back one at a time with the operating point checked after each.
+brought back one at a time with the operating point checked after each. The driver has since
+been rebuilt on a new domain scheme (the notes below), and the stress bench now has 15 minutes
+because of its step limit.
 
 Mux gain read 0.3 % off through a wrong input reading
 -----------------------------------------------------
@@ -101,3 +110,145 @@ The first mux bench took the normal-mode input from the pins 3 ns after PH1 fell
 charge of S1 still flowed through the 50 ohm sources, and read 0.24923 V instead of 0.25 V.
 gain_dev_pct came out 0.32 % at tt. The gain and mux benches now read the input at the
 sources, ahead of the 50 ohm, and the mux bench reads 0.0087 % at tt.
+
+Reference device across two domains
+-----------------------------------
+The cascode bias of the driver's sinks was a PMOS from VDDA to a 0.95 V node, with 2.67 V
+across it at 3.6 V in every mode (stress bench, tt, 3.6 V, before this revision). It is gone.
+Series poly resistors and cascodes whose gates sit on divider taps now take up the voltage
+that a mirror device would otherwise see beyond 1.7 V, so every device stays inside one
+domain.
+
+LO logic on the VDDL pin
+------------------------
+The clock and control pins reach 1.8008 to 1.8011 V at VDDL = 1.8 V through their 100 ohm
+sources, and the long-channel delay inverters rang past the rail at the clock edges. A LO
+gate powered from VDDL therefore held exactly 1.8 V when static and more at an edge. The LO
+logic now runs from VLO, 0.9 VDDL from a res_high_po divider with 20 pF, and each pin reaches
+the gates through the same 0.9 divider. The S2 delay is an RC ahead of minimum inverters.
+
+Floating stack nodes drifting with rshunt
+-----------------------------------------
+With ``rshunt=1e11`` a node between two off series devices drifts to wherever the shunt and
+the junction leakage put it. tpp_1 sat statically at 0.38 V, 0.29 V under its p-well. The
+test-mode gates are now single-input ratioed stages, and every node between series devices
+gets 20 fF of MIM so that an edge on a gate cannot kick it past a rail.
+
+Domain rail carried the bus charge
+----------------------------------
+In the clamp-level step the middle-node clamps charged the 50 pF bus from VMNL, which fell from
+1.20 V to 0.55 V for about 1 us, and in the first attempt at a fix the bus stayed at 0.23 V and
+the middle node collapsed to 0.6 V at PRE (stress bench, tt, 3.6 V). Two buffers of their own
+now carry all bus charge: VCL (class AB) for the clamp-level steps and VPB (class A) for the
+precharge to VDDA/2. The precharge no longer comes from the VOCM pin, which had sagged from
+1.80 V to 1.37 V. New NMOS switches (XBC1N, XBC2N) charge the idle bus from VCL.
+
+IBSN and IBSP mismatch loaded the divider
+-----------------------------------------
+With replica currents from IBSN one way and IBSP the other, their difference flowed in the
+divider, the taps sat 50 mV low and the HI span read 1.70 V. Both directions of every replica
+current now come from IBSP through a local PMOS mirror, and the string runs at 40 uA.
+
+Cascoded nodes leaked above the cascode gate at 105 C
+-----------------------------------------------------
+With the input held far below its source, the cascode alone let a shifter node leak up past
+its own gate: p2h_eb reached 3.18 V and |VGD| 1.94 V (stress bench, ss_hot, 3.6 V). A long
+diode-connected NMOS from each node under a cascode to its rail now holds it, for well under
+1 uA.
+
+Bus NMOS p-well fell before its gate
+------------------------------------
+At HOLD release the bus NMOS p-well (TBW) returned to 0 V while its gate was still high, a VGB
+of 2.08 V (stress bench, tt, 3.6 V). TBW now returns to 0 V only with TM = 0.
+
+Half-switched MIDP latches at ss_cold and 3.6 V
+-----------------------------------------------
+In the operating point at ss, -40 C and 3.6 V every MIDP latch came up half-switched, their
+current pushed VMPL up to 0.76 to 0.79 V, and the inputs were too weak to flip them. P1 and P2
+were off at time zero and the outputs sat at 3.16 V (stress bench: 2.61 V and 44 junctions).
+VMPL now has a 128 uA pull-down, the MIDP inputs are 10 um low-Vt devices and the latch PMOS
+are weaker.
+
+Ringing from the integration step
+---------------------------------
+At 1.1 ns steps the trapezoidal method rang on TCN, which undershot to 1.15 V. A step limit of
+0.25 ns and gear integration gave the same worst stress at tt (1.7436 V and 1.7443 V), so the
+stress bench limits its step to 0.25 ns. It takes 130 to 146 s a corner instead of 33 s.
+
+VHIL too close to CTRL
+----------------------
+With VHIL at 39/72 of VDDA, the CMFB refresh plate dipped 0.13 V under VHIL at HOLD release at
+ss_cold. VHIL is now at 38/72.
+
+Benches started with every switch open
+--------------------------------------
+The clocked benches started with PH1 and PH2 low, so every switch was open in the operating
+point. The summing nodes, the bottom plates and the CMFB refresh plates then floated, held
+only by rshunt and leakage, which caused operating-point fallbacks and plates far from their
+levels at the first edge (HI PMOS |VGD| 2.0 V, p-wells forward by 0.2 V). The clocks now start
+with PH1, PH1E and PH2 all high for the first 0.2 ns, so every switch is closed in the
+operating point and every plate has a DC path to its level. The .ic lines and the first
+operating point that took VCMREF are gone.
+
+Loop bench without the OTA input capacitance
+--------------------------------------------
+Breaking the loop at the OTA inputs left the feedback network without the OTA input
+capacitance, and the frozen-phase operating point fell back to a transient one at tt and
+ss_cold, 68 to 70 mV away from the held amplify phase. A second OTA with its own bias now
+loads the network side of both breaks, and its outputs copy the real ones. It is connected
+only for the AC runs. Crossover moved from 29.1 to 26.4 MHz at tt. The AC operating point
+starts from node sets that benches/include/held_nodeset.py writes from the final voltages of
+the held transient, and the op error is 1.8 to 3.6 mV at the four corners.
+
+S2 wells within reach of the summing nodes
+------------------------------------------
+The S2 PMOS n-wells sat on VICM and were forward by 0.31 V when the summing nodes were kicked,
+and the S2 NMOS p-well on VMPL was forward by 0.24 V at the first edge (stress bench, tt,
+3.6 V). The PMOS n-wells now sit on VS2NW, a tap 0.5 V above VICM in the bias block's VICM
+string (1 pF), and the PMOS is widened to 9.29 um to keep 1.4 kohm with the body effect. The
+NMOS sits on the substrate, because its p-well on VMPL was still forward by 0.13 V at fast
+devices, 105 C and high passives. Its VGB is then the LO high level, which stays under 1.7 V
+only because the LO domain swings to 0.9 VDDL.
+
+Slow common-mode start-up
+-------------------------
+With Cr = Cc/4 a start-up error shrank only to 0.82 of itself each clock, and the refresh
+charge pulled VCMREF through its 100 kohm by up to 40 mV. The output common mode was 36.9 mV
+off 5 us after a 1 us ramp at ss_cold. Cr is now Cc/2 (0.72 a clock), and VCMREF comes from
+VBP through 25 kohm with 4 pF to VDDA. The same case reads 3.0 mV.
+
+Static common-mode error
+------------------------
+In steady operation the output common mode sits 4.1 to 8.8 mV off VOCM at the gain bench's
+reading instant over the four corners. Of that, 2.3 to 5.2 mV is VCMREF under the gate voltage
+at which M9 balances the folding current (the gain bench prints it as balance_mv), and the
+rest is charge injection of the refresh switches.
+
+Bias cascodes over 1.8 V with low resistors
+-------------------------------------------
+At slow devices, -40 C, low passives and 3.6 V, the cascodes XMPC3 and XMPC4 of the bias block
+had 1.86 V across them. XRD1 is now 12 kohm and XRS 100 kohm, which leaves 1.66 and 1.71 V.
+
+No headroom at fast devices, 105 C and 3.0 V
+--------------------------------------------
+At ff, 105 C and 3.0 V the stage does not amplify: gain error -92 % and the output common mode
+190 mV low (crossings run, ff_hot_3v0). The bias ladder puts fixed resistor drops (0.35 V and
+0.3 V) across M9 and M7', which leaves both at their saturation voltage when VSG falls at fast
+and hot. A larger fixed drop would cost the high output swing at ss_cold. The mend is a
+replica-biased cascode generator. It is open and listed.
+
+Loop row lost on the extracted core
+-----------------------------------
+With the benches as they stood before the replica load, the loop bench's frozen-phase operating
+point converged on the extracted core only through ngspice's transient fallback, which left the
+driver latches in a wrong state (P1N at 2.51 V against 0.90 V). The loop was open (dm_a0_db
+-23.7 dB) and phase_margin gave no value at ss_cold, while the schematic happened to converge.
+The AC operating point now starts from the held transient's node voltages (above), and the
+extracted core gives 79.8 to 84.4 degrees at the four corners (signoff run of the core's
+configuration).
+
+Wire loads and LVS
+------------------
+LVS refuses ideal elements, so the estimated wire-load capacitors of ota_core had to leave its
+schematic before LVS could pass. The extraction now brings the real wiring, 163 fF in all, of
+which 54 fF is the n-well to the substrate.

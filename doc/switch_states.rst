@@ -18,7 +18,7 @@ amplify-phase switches stay closed and the sampling switches stay open across th
      - PH1 and not HOLD
      - S1, S4, S5, output-side CMFB refresh to the outputs
    * - P1EN, P1EP
-     - LO 0/VDDL
+     - LO 0/VLO
      - PH1E and not HOLD
      - S2
    * - P2N, P2P
@@ -44,28 +44,68 @@ amplify-phase switches stay closed and the sampling switches stay open across th
    * - TCN, TCP
      - MIDN, MIDP
      - none of TON, TPN, TRN on
-     - middle-node clamps to VMNL
+     - middle-node clamps to VCL
    * - TPN, TPP
      - MIDN, MIDP
      - TM != 0 and PRE
-     - bus precharge to VOCM
+     - bus precharge to VPB
    * - TRN, TRP
      - MIDN, MIDP
      - read and TM = 3
      - bias readout
    * - TBP
-     - BUS, VMNL off, VMPL on
+     - BUS, VCL off, VMPL on
      - TM != 0
      - bus-side PMOS
    * - TBN, TBW
-     - 0 V; VDDL with the p-well at 0 V; VMPH with the p-well at VMPL
-     - off for TM = 0; the middle level for TM != 0 with PRE and HOLD low; the top level for TM != 0 with PRE or HOLD
-     - bus-side NMOS gate and p-well, raised p-well first
+     - gate 0 V, VMPL or VMPH; p-well 0 V or VMPL
+     - gate at VMPH while TON or TRN is on, at VMPL for any other state with TM != 0, and at 0 V for TM = 0; p-well raised to VMPL by PRE or HOLD and returned to 0 V with TM = 0
+     - bus-side NMOS gate and p-well
+   * - TBC
+     - LO 0/VLO
+     - TM != 0
+     - clamp-level charge of the bus from VCL
    * - RDEN
-     - LO
+     - LO 0/VLO
      - TM = 3
      - bias readout enable
 
-A gain check is TM = 1 in three parts: PRE and HOLD low (the bus goes to the clamp level), PRE
-high (the bus goes to VOCM), then PRE low and HOLD high inside a PH2 (the outputs are read).
-Before TM returns to 0 the sequencer must pass through a clamp-level step again.
+Every domain rail is a tap of one resistor string across VDDA inside swdrv, so each level is a
+fixed fraction of VDDA at every process, resistor and temperature corner. VCL and VPB are
+buffered apart from the domain rails and are the only rails that carry bus charge. VLO is
+0.9 VDDL, and the pins reach the LO gates through dividers of the same ratio.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rail
+     - Fraction of VDDA
+     - At 3.6 V
+   * - VMNH
+     - 59/72
+     - 2.95 V
+   * - VMPH
+     - 47/72
+     - 2.35 V
+   * - VHIL
+     - 38/72
+     - 1.90 V
+   * - VPB
+     - 36/72
+     - 1.80 V
+   * - VCL
+     - 28/72
+     - 1.40 V
+   * - VMNL
+     - 25/72
+     - 1.25 V
+   * - VMPL
+     - 14/72
+     - 0.70 V
+
+A gain check is TM = 1 in three parts. With PRE and HOLD low the bus charges from 0 V to
+about 1 V through the clamp-level charge path, straight from VCL. PRE high then takes the bus
+to VPB through the bus PMOS. Finally PRE goes low and HOLD high inside a PH2, and the outputs
+are read. Before TM returns to 0 the sequencer must pass through a step with PRE and HOLD low
+again, at least 0.3 us long, in which the clamps take the bus down to VCL. Dropping TM with the
+bus still at a reading would put up to VMID + 0.5 V across the bus NMOS.

@@ -1,4 +1,4 @@
-.subckt bias VDDA VSSA IREF RDEN VBP VCP1 VCP2 VCN1 VCN2 VICM VMID VCMREF IBSN IBSP VRD
+.subckt bias VDDA VSSA IREF RDEN VBP VCP1 VCP2 VCN1 VCN2 VICM VMID VCMREF IBSN IBSP VRD VS2NW
 
 * REFERENCE INPUT
 XMNR IREF IREF VSSA VSSA sky130_fd_pr__nfet_01v8 w=3.1 l=1 ad=0.899 as=0.899 pd=6.78 ps=6.78 ; takes IREF, 20 uA
@@ -31,21 +31,29 @@ XRN1 VCN1 VN0 VSSA sky130_fd_pr__res_high_po_0p35 l=16 ; 17.5 kohm, puts 0.35 V 
 XMNC VN0 VN0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=3.12 l=0.5 ad=0.9048 as=0.9048 pd=6.82 ps=6.82 ; diode at the density of M3a', 20 uA
 
 * INPUT COMMON MODE
-XRI2 PC2 VICM VSSA sky130_fd_pr__res_high_po_0p35 l=73.3 ; 80 kohm, keeps the cascode under 1.7 V
+XRI3 PC2 VS2NW VSSA sky130_fd_pr__res_high_po_0p35 l=27.5 ; 30 kohm, keeps the cascode under 1.7 V
+XRI2 VS2NW VICM VSSA sky130_fd_pr__res_high_po_0p35 l=45.8 ; 50 kohm
 XRI1 VICM VI0 VSSA sky130_fd_pr__res_high_po_0p35 l=9.2 ; 10 kohm
 XMNI VI0 VI0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 ; diode under VICM, 10 uA
 XCI VICM VSSA sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; 10 pF, holds VICM while S2 closes
 
+* S2 N-WELL
+* The S2 PMOS n-wells sit 0.5 V over VICM, out of reach of the summing-node kicks, and
+* 1.5 V at most over the S2 gate when it is on.
+XCW VS2NW VSSA sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, holds the wells against the kicks
+
 * CMFB REFERENCE
-XRR VBP VCMREF VSSA sky130_fd_pr__res_high_po_0p35 l=91.6 ; 100 kohm, VCMREF is VBP at DC because M9 balances there
-XCR VDDA VCMREF sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF to VDDA, tracks the supply like M9
+XRR VBP VCMREF VSSA sky130_fd_pr__res_high_po_0p35 l=22.9 ; 25 kohm, VCMREF is VBP at DC because M9 balances there
+* The refresh caps pull VCMREF by Cr fclk R times the output CM error while it settles, so R is
+* kept low. VBP takes that charge through its own 2 pF and the diode.
+XCR VDDA VCMREF sky130_fd_pr__cap_mim_m3_1 w=44 l=44 ; 4 pF to VDDA, tracks the supply like M9 and takes the refresh charge
 
 * SWITCH DRIVER CURRENTS
 XRB IBSN NS3 VSSA sky130_fd_pr__res_high_po_0p35 l=119.1 ; 130 kohm, keeps the sink under 1.7 V
-XRS PC3 IBSP VSSA sky130_fd_pr__res_high_po_0p35 l=73.3 ; 80 kohm, keeps the cascode under 1.7 V
+XRS PC3 IBSP VSSA sky130_fd_pr__res_high_po_0p35 l=91.6 ; 100 kohm, keeps the cascode under 1.7 V with low resistors at 3.6 V
 
 * BIAS READOUT
-XRD1 PC4 VRD VSSA sky130_fd_pr__res_high_po_0p35 l=4.6 ; 5 kohm, keeps the cascode under 1.7 V
+XRD1 PC4 VRD VSSA sky130_fd_pr__res_high_po_0p35 l=11 ; 12 kohm, keeps the cascode under 1.7 V with low resistors at 3.6 V
 XRD2 VRD VSSA VSSA sky130_fd_pr__res_high_po_0p35 l=33.9 ; 37 kohm, 1.5 V at 40 uA
 
 * MID SUPPLY
@@ -66,6 +74,7 @@ CW2 VCN2 VSSA 20f ; estimated route to the OTA
 CW3 VCP1 VSSA 20f ; estimated route to the OTA
 CW4 VCP2 VSSA 20f ; estimated route to the OTA
 CW5 VICM VSSA 30f ; estimated route to S2
+CW8 VS2NW VSSA 30f ; estimated route to S2
 CW6 VMID VSSA 30f ; estimated route to swdrv
 CW7 VRD VSSA 20f ; estimated route to tmux
 .ends bias

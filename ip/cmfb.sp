@@ -6,8 +6,8 @@ XCCP CTRL OUTP sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 ; Cc = 0.5 pF
 XCCN CTRL OUTN sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 
 * REFRESH CAPACITORS
-XCRP RAP RBP sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 ; Cr = Cc/4
-XCRN RAN RBN sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+XCRP RAP RBP sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; Cr = Cc/2, so a start-up error falls to 0.72 a clock
+XCRN RAN RBN sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * REFRESH SWITCHES, OUTPUT SIDE
 XSAP RAP P2N VOCM VMNL sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 ; refresh plate to VOCM in the amplify phase
@@ -31,6 +31,6 @@ XHBNP RBN P1HP CTRL VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 * BOTTOM PLATES AND WIRES
 CB1 OUTP VSSA 5f ; Cc bottom plate, estimated
 CB4 OUTN VSSA 5f ; Cc bottom plate, estimated
-CB2 RBP VSSA 2f ; Cr bottom plate, estimated
-CB3 RBN VSSA 2f ; Cr bottom plate, estimated
+CB2 RBP VSSA 4f ; Cr bottom plate, estimated
+CB3 RBN VSSA 4f ; Cr bottom plate, estimated
 .ends cmfb

@@ -1,5 +1,5 @@
 .subckt gainnet VDDA VSSA INP INN VGP VGN OUTP OUTN VOCM VICM
-+ P1N P1P P1EN P1EP P2N P2P S3N S3P VMNL VMPH VMPL
++ P1N P1P P1EN P1EP P2N P2P S3N S3P VMNL VMPH VS2NW
 
 * SAMPLING CAPACITORS
 XCSP1 VGP BP sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 ; Cu = 0.5 pF, four make Cs
@@ -17,14 +17,14 @@ XCFN VGN FN sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 
 * S1 INPUT SAMPLING
 XS1PN INP P1N BP VMNL sky130_fd_pr__nfet_01v8 w=5.09 l=0.15 ad=1.4761 as=1.4761 pd=10.76 ps=10.76 ; S1 NMOS, about 250 ohm near VMID
-XS1PP INP P1P BP VMPH sky130_fd_pr__pfet_01v8 w=10.43 l=0.15 ad=3.0247 as=3.0247 pd=21.44 ps=21.44 ; S1 PMOS, about 250 ohm near VMID
+XS1PP INP P1P BP VMPH sky130_fd_pr__pfet_01v8 w=20.86 l=0.15 ad=6.0494 as=6.0494 pd=42.3 ps=42.3 ; S1 PMOS, alone at the top of the input range at ss and -40 C
 XS1NN INN P1N BN VMNL sky130_fd_pr__nfet_01v8 w=5.09 l=0.15 ad=1.4761 as=1.4761 pd=10.76 ps=10.76 ; S1 NMOS
-XS1NP INN P1P BN VMPH sky130_fd_pr__pfet_01v8 w=10.43 l=0.15 ad=3.0247 as=3.0247 pd=21.44 ps=21.44 ; S1 PMOS
+XS1NP INN P1P BN VMPH sky130_fd_pr__pfet_01v8 w=20.86 l=0.15 ad=6.0494 as=6.0494 pd=42.3 ps=42.3 ; S1 PMOS
 * S2 INPUT COMMON MODE
-XS2PN VICM P1EN VGP VMPL sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18 ; S2 NMOS, p-well on VMPL keeps 0.4 V of margin to a low VGP
-XS2PP VICM P1EP VGP VICM sky130_fd_pr__pfet_01v8_lvt w=8.19 l=0.35 ad=2.3751 as=2.3751 pd=16.96 ps=16.96 ; S2 PMOS, lvt because 0.9 V of drive is at a standard threshold
-XS2NN VICM P1EN VGN VMPL sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18 ; S2 NMOS
-XS2NP VICM P1EP VGN VICM sky130_fd_pr__pfet_01v8_lvt w=8.19 l=0.35 ad=2.3751 as=2.3751 pd=16.96 ps=16.96 ; S2 PMOS
+XS2PN VICM P1EN VGP VSSA sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18 ; S2 NMOS on the substrate, out of reach of a low VGP
+XS2PP VICM P1EP VGP VS2NW sky130_fd_pr__pfet_01v8_lvt w=9.29 l=0.35 ad=2.6941 as=2.6941 pd=19.16 ps=19.16 ; S2 PMOS, lvt because 0.9 V of drive is at a standard threshold, wider for the well bias
+XS2NN VICM P1EN VGN VSSA sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18 ; S2 NMOS
+XS2NP VICM P1EP VGN VS2NW sky130_fd_pr__pfet_01v8_lvt w=9.29 l=0.35 ad=2.6941 as=2.6941 pd=19.16 ps=19.16 ; S2 PMOS
 * S3 BOTTOM-PLATE SHORT
 XS3N BP S3N BN VMNL sky130_fd_pr__nfet_01v8 w=5.09 l=0.15 ad=1.4761 as=1.4761 pd=10.76 ps=10.76 ; S3 NMOS
 XS3P BP S3P BN VMPH sky130_fd_pr__pfet_01v8 w=10.43 l=0.15 ad=3.0247 as=3.0247 pd=21.44 ps=21.44 ; S3 PMOS

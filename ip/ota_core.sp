@@ -15,11 +15,4 @@ XM4A1 S4A G4 VSSA VSSA sky130_fd_pr__nfet_01v8 w=10.07 l=1 ad=2.9203 as=2.9203 p
 XM4A2 S4A G4 VSSA VSSA sky130_fd_pr__nfet_01v8 w=10.07 l=1 ad=2.9203 as=2.9203 pd=20.72 ps=20.72 ; mirror unit
 XM4A3 S4A G4 VSSA VSSA sky130_fd_pr__nfet_01v8 w=10.07 l=1 ad=2.9203 as=2.9203 pd=20.72 ps=20.72 ; mirror unit
 XM4B S4B G4 VSSA VSSA sky130_fd_pr__nfet_01v8 w=10.07 l=1 ad=2.9203 as=2.9203 pd=20.72 ps=20.72 ; mirror unit, diode side
-
-* WIRE LOADS
-CW1 FNP VSSA 20f ; estimated folding-node wiring
-CW2 FNN VSSA 20f ; estimated folding-node wiring
-CW3 CS VSSA 30f ; estimated tail and n-well wiring
-CW4 G3 VSSA 10f ; estimated mirror gate wiring
-CW5 G4 VSSA 10f ; estimated mirror gate wiring
 .ends ota_core

@@ -1,6 +1,6 @@
-.subckt tmux VDDA VSSA OUTP OUTN VRD VOCM ATB0 ATB1
-+ TON TOP TCN TCP TPN TPP TRN TRP TBP TBN TBW
-+ VMNH VMNL VMPH VMPL
+.subckt tmux VDDA VSSA OUTP OUTN VRD ATB0 ATB1
++ TON TOP TCN TCP TPN TPP TRN TRP TBP TBN TBW TBC
++ VMNH VMNL VMPH VMPL VCL VPB
 
 * OUTPUT SIDE
 XTO1N OUTP TON MA VMNL sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 200 ohm at mid-scale
@@ -13,17 +13,16 @@ XTRN VRD TRN MA VMNL sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 XTRP VRD TRP MA VMPH sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; small against the 37 kohm source
 
 * MIDDLE NODE CLAMPS
-* The clamp feeds the whole bus inrush when the bus side closes with ATB at 0 V. It is sized so
-* that the middle node dips less than 30 mV under VMNL, which keeps the clamp under 1.73 V and
-* the MID p-well junctions off.
-XCL1N MA TCN VMNL VMNL sky130_fd_pr__nfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58 ; bus inrush
-XCL2N MB TCN VMNL VMNL sky130_fd_pr__nfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58 ; bus inrush
+* The clamps hold the middle nodes at VCL, 0.15 V above VMNL, and take the bus down to it
+* through the bus side before TM returns to 0.
+XCL1N MA TCN VCL VMNL sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 1 mA bus discharge at 0.2 V
+XCL2N MB TCN VCL VMNL sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; as XCL1N
 
 * BUS PRECHARGE
-XPR1N VOCM TPN MA VMNL sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; small against the 1 kohm buffer
-XPR1P VOCM TPP MA VMPH sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; small against the 1 kohm buffer
-XPR2N VOCM TPN MB VMNL sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as XPR1N
-XPR2P VOCM TPP MB VMPH sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as XPR1P
+XPR1N VPB TPN MA VMNL sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; holds the middle node near VPB
+XPR1P VPB TPP MA VMPH sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; with the NMOS
+XPR2N VPB TPN MB VMNL sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as XPR1N
+XPR2P VPB TPP MB VMPH sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as XPR1P
 
 * BUS SIDE
 * Both bus devices are lvt, because the BUS gate levels leave standard devices below threshold
@@ -33,6 +32,13 @@ XBU1P ATB0 TBP MA VMPH sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=1
 XBU1N MA TBN ATB0 TBW sky130_fd_pr__nfet_01v8_lvt w=17 l=0.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; low end of the range at ss -40 C
 XBU2P ATB1 TBP MB VMPH sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; as XBU1P
 XBU2N MB TBN ATB1 TBW sky130_fd_pr__nfet_01v8_lvt w=17 l=0.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; as XBU1N
+
+* CLAMP-LEVEL CHARGE
+* Brings an idle bus up from 0 V to about 1 V straight from VCL, so that the middle nodes
+* never carry that inrush. Its gate is at VLO while TM != 0, which keeps it off once the bus
+* is above VCL and within 0.7 V of a bus at its reading.
+XBC1N ATB0 TBC VCL VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 80 uA into the empty bus
+XBC2N ATB1 TBC VCL VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XBC1N
 
 * WIRE LOADS
 * Estimated, removed once the block is drawn

@@ -40,10 +40,10 @@ Rtm0 tm0_src tm0 100
 Rtm1 tm1_src tm1 100
 Rpre pre_src pre 100
 
-XDUT vdda 0 vddl vmid ibsn ibsp ph1 ph1e ph2 hold tm0 tm1 pre
+XDUT vdda 0 vddl ibsn ibsp ph1 ph1e ph2 hold tm0 tm1 pre
 + p1n p1p p1en p1ep p2n p2p s3n s3p p1hn p1hp p2hn p2hp
-+ ton top tcn tcp tpn tpp trn trp tbp tbn tbw rden
-+ vmnh vmnl vmph vmpl vhil swdrv
++ ton top tcn tcp tpn tpp trn trp tbp tbn tbw tbc rden
++ vmnh vmnl vmph vmpl vhil vcl vpb swdrv
 
 * SWITCH GATE LOADS
 Cp1n p1n 0 0.2p
@@ -69,6 +69,9 @@ Ctrp trp 0 0.05p
 Ctbp tbp 0 0.05p
 Ctbn tbn 0 0.05p
 Ctbw tbw 0 0.05p
+Ctbc tbc 0 0.02p
+Cvcl vcl 0 0.04p
+Cvpb vpb 0 0.04p
 Crden rden 0 0.05p
 
 .save v(vdda) v(vddl) v(vmid) v(vmnh) v(vmnl) v(vmph) v(vmpl) v(vhil) i(vvdda) i(vvddl)
@@ -76,7 +79,7 @@ Crden rden 0 0.05p
 .save v(ton) v(top) v(tcn) v(tcp) v(tpn) v(tpp) v(trn) v(trp) v(tbp) v(tbn) v(tbw) v(rden)
 .save v(ph1) v(ph2) v(ph1e) v(hold) v(ibsn) v(ibsp)
 .save v(xdut.p1p_ea) v(xdut.p1p_a) v(xdut.p1n_ea) v(xdut.p1n_a) v(xdut.p1h_eb) v(xdut.p1h_b) v(xdut.p1n_q) v(xdut.p1n_eb) v(xdut.p1n_b)
-.save v(xdut.tbn_supply) v(xdut.tbn_e) v(xdut.src_p) v(xdut.src_n)
+.save v(xdut.tbn_u) v(xdut.tbn_e) v(xdut.t_nh) v(xdut.t_pl)
 
 .tran 2n 3.6u
 
@@ -96,11 +99,11 @@ meas tran vmpl_mean avg v(vmpl) from=250n to=650n
 meas tran vhil_mean avg v(vhil) from=250n to=650n
 meas tran vdda_mean avg v(vdda) from=250n to=650n
 meas tran vddl_mean avg v(vddl) from=250n to=650n
-let vmnh_err_mv = 1000 * (vmnh_mean - vmid_mean - 1.15)
-let vmnl_err_mv = 1000 * (vmnl_mean - vmid_mean + 0.55)
-let vmph_err_mv = 1000 * (vmph_mean - vmid_mean - 0.55)
-let vmpl_err_mv = 1000 * (vmpl_mean - vmid_mean + 1.15)
-let vhil_err_mv = 1000 * (vhil_mean - vdda_mean + 1.7)
+let vmnh_err_mv = 1000 * (vmnh_mean - vdda_mean*59/72)
+let vmnl_err_mv = 1000 * (vmnl_mean - vdda_mean*25/72)
+let vmph_err_mv = 1000 * (vmph_mean - vdda_mean*47/72)
+let vmpl_err_mv = 1000 * (vmpl_mean - vdda_mean*14/72)
+let vhil_err_mv = 1000 * (vhil_mean - vdda_mean*38/72)
 
 * STATIC CURRENT
 meas tran idda avg i(vvdda) from=3400n to=3590n
@@ -140,7 +143,7 @@ let hi_mp = vmph_mean
 let lo_hi = vhil_mean
 let hi_hi = vdda_mean
 let lo_lo = 0
-let hi_lo = vddl_mean
+let hi_lo = 0.9 * vddl_mean
 let lo_bus = vmpl_mean
 let hi_bus = vmnl_mean
 let edge_ns = 0
@@ -231,7 +234,8 @@ compose e_tp values 0 0 1 0 0 0 0
 compose e_tr values 0 0 0 0 0 1 0
 compose e_z values 0 1 1 1 1 1 0
 compose e_rd values 0 0 0 0 0 1 0
-compose e_bus values 0 1 2 2 2 2 0
+compose e_tbn values 0 1 1 2 2 2 0
+compose e_tbw values 0 0 1 1 1 1 0
 let state_errors = 0
 foreach item p1n:mn:0:p1 p1p:mp:1:p1 p1hn:hi:0:p1 p1hp:hi:1:p1 p1en:lo:0:p1 p1ep:lo:1:p1 p2n:mn:0:p2 p2p:mp:1:p2 p2hn:hi:0:p2 p2hp:hi:1:p2 s3n:mn:0:s3 s3p:mp:1:s3 ton:mn:0:to top:mp:1:to tcn:mn:0:tc tcp:mp:1:tc tpn:mn:0:tp tpp:mp:1:tp trn:mn:0:tr trp:mp:1:tr rden:lo:0:rd tbp:bus:1:z
   set net = `echo $item | cut -d: -f1`
@@ -256,13 +260,13 @@ foreach item p1n:mn:0:p1 p1p:mp:1:p1 p1hn:hi:0:p1 p1hp:hi:1:p1 p1en:lo:0:p1 p1ep
     let k = k + 1
   end
 end
-* TBN is 0 V, VDDL or VMPH, and TBW follows at 0 V or VMPL
+* TBN is 0 V, VMPL or VMPH, and TBW is 0 V or VMPL
 let k = 0
 while k < 7
   let tk = t_state[k]
-  let level = e_bus[k]
-  let expect_tbn = (level = 1) * vddl_mean + (level = 2) * vmph_mean
-  let expect_tbw = (level = 2) * vmpl_mean
+  let level = e_tbn[k]
+  let expect_tbn = (level = 1) * vmpl_mean + (level = 2) * vmph_mean
+  let expect_tbw = e_tbw[k] * vmpl_mean
   let v_tbn = -9
   let v_tbw = -9
   meas tran v_tbn find v(tbn) at=$&tk
@@ -289,13 +293,10 @@ let vds_in_midp = vecmax(v(xdut.p1p_ea) - v(vmpl))
 let vds_cas_midn = vecmax(v(xdut.p1n_b) - v(xdut.p1n_eb))
 let vds_cas_hi = vecmax(v(xdut.p1h_b) - v(xdut.p1h_eb))
 let vgd_in_hi = vecmax(v(xdut.p1h_eb) - v(xdut.p1n_q))
-let vds_tbn_pass = vecmax(abs(v(xdut.tbn_supply) - v(tbn)))
 let vds_tbn_cas = vecmax(v(tbn) - v(xdut.tbn_e))
 let tbn_over_tbw = vecmax(v(tbn) - v(tbw))
 let vds_follower_nh = vecmax(v(vmnh) - v(vhil))
 let vds_follower_ph = vecmax(v(vdda) - v(vmph))
-let vds_ref_m1 = vecmax(v(xdut.src_p) - v(vmnl))
-let vds_ref_m2 = vecmax(v(vmph) - v(xdut.src_n))
 
 echo vmnh_mean = $&vmnh_mean
 echo vmnl_mean = $&vmnl_mean
@@ -329,12 +330,9 @@ echo vds_in_midp = $&vds_in_midp
 echo vds_cas_midn = $&vds_cas_midn
 echo vds_cas_hi = $&vds_cas_hi
 echo vgd_in_hi = $&vgd_in_hi
-echo vds_tbn_pass = $&vds_tbn_pass
 echo vds_tbn_cas = $&vds_tbn_cas
 echo tbn_over_tbw = $&tbn_over_tbw
 echo vds_follower_nh = $&vds_follower_nh
 echo vds_follower_ph = $&vds_follower_ph
-echo vds_ref_m1 = $&vds_ref_m1
-echo vds_ref_m2 = $&vds_ref_m2
 .endc
 .end

@@ -9,7 +9,7 @@ tmux block testbench
 
 * LEVELS
 .param vmid={vdda/2}
-.param vmnh={vmid+1.15} vmnl={vmid-0.55} vmph={vmid+0.55} vmpl={vmid-1.15}
+.param vmnh={vdda*59/72} vmnl={vdda*25/72} vmph={vdda*47/72} vmpl={vdda*14/72}
 .param vsig=0.5
 .param vrdoff=-0.3             ; readout voltage under VMID
 .csparam vmid={vmid}
@@ -40,8 +40,8 @@ VMPL vmpl 0 {vmpl}
 * The clamp step before TM=0 brings ATB down first, because TBN at 0 V with ATB still at its
 * reading puts up to VMID + 0.5 V on the bus NMOS.
 VTBP tbp 0 PWL(0 {vmnl} {ta} {vmnl} {ta+edge} {vmpl} {tn} {vmpl} {tn+edge} {vmnl})
-VTBN tbn 0 PWL(0 0 {ta} 0 {ta+edge} {vddl} {tb+gap} {vddl} {tb+gap+edge} {vmph}
-+ {tz} {vmph} {tz+edge} {vddl} {tn} {vddl} {tn+edge} 0)
+VTBN tbn 0 PWL(0 0 {ta} 0 {ta+edge} {vmpl} {tb+gap} {vmpl} {tb+gap+edge} {vmph}
++ {tz} {vmph} {tz+edge} {vmpl} {tn} {vmpl} {tn+edge} 0)
 VTBW tbw 0 PWL(0 0 {tb} 0 {tb+edge} {vmpl} {tz+gap} {vmpl} {tz+gap+edge} 0)
 VTCN tcn 0 PWL(0 {vmnh} {tb+2*gap} {vmnh} {tb+2*gap+edge} {vmnl} {tz+gap} {vmnl} {tz+gap+edge} {vmnh})
 VTCP tcp 0 PWL(0 {vmpl} {tb+2*gap} {vmpl} {tb+2*gap+edge} {vmph} {tz+gap} {vmph} {tz+gap+edge} {vmpl})
@@ -54,6 +54,11 @@ VTOP top 0 PWL(0 {vmph} {tc+gap} {vmph} {tc+gap+edge} {vmpl} {tr} {vmpl} {tr+edg
 VTRN trn 0 PWL(0 {vmnl} {tq+gap} {vmnl} {tq+gap+edge} {vmnh} {tz} {vmnh} {tz+edge} {vmnl})
 VTRP trp 0 PWL(0 {vmph} {tq+gap} {vmph} {tq+gap+edge} {vmpl} {tz} {vmpl} {tz+edge} {vmph})
 
+* CLAMP LEVEL AND BUS CHARGE
+VVCL vcl 0 {vmnl+0.15}
+VTBC tbc 0 PWL(0 0 {ta} 0 {ta+edge} {0.9*vddl} {tn} {0.9*vddl} {tn+edge} 0)
+VTBCON tbcon 0 {0.9*vddl}
+
 * SIGNAL SOURCES
 VOP op 0 {vmid+vsig}
 VON on 0 {vmid-vsig}
@@ -62,7 +67,7 @@ VOCS ocs 0 {vmid}
 ROP op outp 3.2k          ; held stage output impedance
 RON on outn 3.2k
 RRD rds vrd 37k
-ROC ocs vocm 1k           ; precharge buffer
+ROC ocs vocm 1k           ; precharge buffer VPB
 
 * TESTER
 RT0 atb0 0 10meg
@@ -70,9 +75,9 @@ CT0 atb0 0 50p
 RT1 atb1 0 10meg
 CT1 atb1 0 50p
 
-XT vdda vssa outp outn vrd vocm atb0 atb1
-+ ton top tcn tcp tpn tpp trn trp tbp tbn tbw
-+ vmnh vmnl vmph vmpl tmux
+XT vdda vssa outp outn vrd atb0 atb1
++ ton top tcn tcp tpn tpp trn trp tbp tbn tbw tbc
++ vmnh vmnl vmph vmpl vcl vocm tmux
 
 * SETTLED READOUT
 * A second copy held in the readout state gives the settled value of ATB0 from its operating point.
@@ -87,9 +92,9 @@ RFRD rds fvrd 37k
 RFOC ocs fvocm 1k
 RFT0 fatb0 0 10meg
 RFT1 fatb1 ocs 10meg
-XF vdda vssa foutp foutn fvrd fvocm fatb0 fatb1
-+ fnl fph fnl fph fnl fph fnh fpl fpl fph fpl
-+ fnh fnl fph fpl tmux
+XF vdda vssa foutp foutn fvrd fatb0 fatb1
++ fnl fph fnl fph fnl fph fnh fpl fpl fph fpl tbcon
++ fnh fnl fph fpl vcl fvocm tmux
 
 * PATH RESISTANCE
 * A third copy in the read state, with each bus line held 1 mV under its input.
@@ -105,9 +110,9 @@ ERA1 rea1 0 rin 0 1
 VRA1 rea1 ratb1 1m
 RRRD rmid rvrd 37k
 RROC rmid rvocm 1k
-XR vdda vssa rin rin rvrd rvocm ratb0 ratb1
-+ rnh rpl rnl rph rnl rph rnl rph rpl rph rpl
-+ rnh rnl rph rpl tmux
+XR vdda vssa rin rin rvrd ratb0 ratb1
++ rnh rpl rnl rph rnl rph rnl rph rpl rph rpl tbcon
++ rnh rnl rph rpl vcl rvocm tmux
 
 .control
 set num_threads=1
