@@ -89,7 +89,8 @@ ELP outpl 0 outp 0 1
 ELN outnl 0 outn 0 1
 
 * switch-driver rails near their values, for the latches of the drivers
-.nodeset v(vmnl)={vdd/2-0.55} v(vmnh)={vdd/2+1.15} v(vmph)={vdd/2+0.55} v(vmpl)={vdd/2-1.15} v(vhil)={vdd-1.7}
+.nodeset v(vmnl)={vdd*25/72} v(vmnh)={vdd*59/72} v(vmph)={vdd*47/72} v(vmpl)={vdd*14/72} v(vhil)={vdd*38/72}
+.nodeset v(vcl)={vdd*28/72} v(vpb)={vdd*36/72}
 
 .control
 * held amplify phase in the real circuit: breaks shorted, DC paths removed

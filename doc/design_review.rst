@@ -144,3 +144,103 @@ Second reading
      - S3 has its own gate nets, open when TM = 2. The flip-around switches of the offset
        readout are not built yet.
      - offset and bias readout benches not built; listed in signoff/pending
+
+Review of the first stage on transistors
+----------------------------------------
+
+The landed stage was read again (netlists, stress waveforms at tt and 3.6 V, a clean-clone CI
+run). Results are schematic figures with the extracted OTA core from the sign-off run named in
+the README, unless a block bench or the crossings run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by, result
+   * - V1
+     - A PMOS of the driver's cascode bias spanned VDDA to a 0.95 V node, 2.67 V at 3.6 V.
+     - serious
+     - The device is gone. Every rail is a tap of one res_high_po string across VDDA, and
+       series poly resistors or cascodes on divider taps take the voltage a mirror device
+       would see beyond 1.7 V.
+     - stress bench at 3.6 V (stress_v): STRESSV
+   * - V2
+     - 115 devices over 1.8 V in normal operation at tt and 3.6 V, from LO gates and shifter
+       stacks ringing past their rails at the clock edges.
+     - serious
+     - The LO logic runs from VLO = 0.9 VDDL, every pin reaches it through the same 0.9
+       divider, the S2 delay is an RC, and every node between series devices has 20 fF of MIM.
+     - stress bench at 3.6 V (stress_v): STRESSV
+   * - V3
+     - S2 PMOS n-wells on VICM forward by 0.31 V when the summing nodes are kicked, S2 NMOS
+       p-well on VMPL forward by 0.24 V at the first edge.
+     - serious
+     - The S2 PMOS n-wells sit on VS2NW, 0.5 V above VICM. The S2 NMOS sits on the substrate,
+       and its VGB is the LO high level, 0.9 VDDL.
+     - stress bench at 3.6 V (stress_wells): STRESSW; crossing ff_hot_rchigh, 0 junctions
+   * - V4
+     - Refresh and other floating plates started far from their levels in every clocked bench.
+     - serious
+     - Every clocked bench starts with PH1, PH1E and PH2 high for 0.2 ns, so every switch is
+       closed in the operating point and each plate starts at its level.
+     - stress bench (stress_wells, including the first nanoseconds): STRESSW
+   * - V5
+     - The middle-node clamps charged the 50 pF bus from VMNL, which fell from 1.20 V to 0.55 V.
+     - serious
+     - Two bus buffers of the driver, VCL for the clamp-level steps and VPB for the precharge,
+       carry all bus charge. No domain rail does.
+     - stress bench, gain-check step (stress_v, stress_wells): STRESSV, STRESSW; mux bench
+       (mux_gain): MUXG
+   * - V6
+     - Domain spans followed the poly-resistor corner, up to 1.98 V.
+     - serious
+     - Each rail is a fixed fraction of VDDA from one resistor string (MIDN and HI 34/72, MIDP
+       33/72), so the spans are ratios of like resistors.
+     - swdrv block operating point at 3.6 V at nine corners and crossings: MIDN 1.679 to
+       1.706 V, MIDP 1.616 to 1.660 V, HI 1.688 to 1.704 V; high against low resistors differ
+       by under 1 mV
+   * - V7
+     - 22 of 110 sign-off runs reached their operating point only through the transient
+       fallback, and two mismatch runs gave no value.
+     - serious
+     - FIXV7
+     - RESV7
+   * - V8
+     - Output common mode 26 to 37 mV off 5 us after a supply ramp, 5 to 10 mV in steady
+       operation.
+     - serious
+     - Cr is Cc/2 (the start-up error falls to 0.72 a clock), and VCMREF comes from VBP through
+       25 kohm with 4 pF to VDDA. Of the steady error, 2.3 to 5.2 mV is VCMREF under the M9
+       balance point (gain bench, balance_mv), the rest refresh charge injection.
+     - ramp bench (startup_cm): STARTCM
+   * - V9
+     - The README placed deep-n-well p-wells in the OTA, whose NMOS bodies are all on VSSA.
+     - minor
+     - The README now says that the OTA's NMOS sit on VSSA and why, and that the deep-n-well
+       p-wells belong to the switches and drivers.
+     - read against ip/ota_stack.sp and ip/ota_core.sp
+   * - V10
+     - The WELLS section of swdrv.sp described diodes that had been removed.
+     - minor
+     - The section is gone.
+     - read against ip/swdrv.sp
+   * - V11
+     - The loop break hid the OTA input capacitance from the feedback network.
+     - minor
+     - A second OTA with its own bias loads the network side of both breaks for the AC runs,
+       its outputs copying the real ones. Crossover moved from 29.1 to 26.4 MHz at tt.
+     - loop bench (phase_margin, cmfb_margin): PMRES; op_err_mv OPERR
+   * - V12
+     - The outputs reset in the sampling phase, so the settling row sees a 1 V move a side.
+     - minor
+     - Stated beside the settling figure in the README, with the held reverse step.
+     - stage bench (settling): SETTLE
+   * - V13
+     - The bus precharge drew its charge from the VOCM pin, which sagged from 1.80 V to 1.37 V.
+     - serious
+     - The bus is precharged from the driver's own VPB buffer. VOCM only feeds S4 and the CMFB.
+     - stress and mux benches (stress_wells, mux_gain): STRESSW, MUXG

@@ -9,8 +9,8 @@ XMNS3 NS3 IREF VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.55 l=1 ad=0.4495 as=0.4495 
 
 * PMOS LADDER
 XMPB VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5.76 l=1 ad=1.6704 as=1.6704 pd=12.1 ps=12.1 ; diode at the density of M9, 20 uA
-XRP1 VBP VCP1 VSSA sky130_fd_pr__res_high_po_0p35 l=16 ; 17.5 kohm, puts 0.35 V across M9
-XRP2 VCP1 VCP2 VSSA sky130_fd_pr__res_high_po_0p35 l=13.7 ; 15 kohm, puts 0.3 V across M7'
+XRP1 VBP VCP1 VSSA sky130_fd_pr__res_high_po_0p35 l=14.2 ; 15.5 kohm, puts 0.31 V across M9
+XRP2 VCP1 VCP2 VSSA sky130_fd_pr__res_high_po_0p35 l=15.6 ; 17 kohm, puts 0.34 V across M7'
 XRP3 VCP2 NS1 VSSA sky130_fd_pr__res_high_po_0p35 l=18.3 ; 20 kohm, keeps the sink under 1.7 V
 
 * PMOS SOURCES
@@ -26,9 +26,14 @@ XMPC4 PC4 VCP1 PS4 PS4 sky130_fd_pr__pfet_01v8 w=30.72 l=0.5 ad=8.9088 as=8.9088
 
 * NMOS LADDER
 XRN3 PC1 VCN2 VSSA sky130_fd_pr__res_high_po_0p35 l=13.7 ; 15 kohm, keeps the cascode under 1.7 V
-XRN2 VCN2 VCN1 VSSA sky130_fd_pr__res_high_po_0p35 l=18.3 ; 20 kohm, puts the folding nodes at 0.65 V
-XRN1 VCN1 VN0 VSSA sky130_fd_pr__res_high_po_0p35 l=16 ; 17.5 kohm, puts 0.35 V across M3a
-XMNC VN0 VN0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=3.12 l=0.5 ad=0.9048 as=0.9048 pd=6.82 ps=6.82 ; diode at the density of M3a', 20 uA
+XRN2 VCN2 VCN1 VSSA sky130_fd_pr__res_high_po_0p35 l=16 ; 17.5 kohm, puts the folding nodes at 0.66 V
+
+* M3A REPLICA
+* VCN1 is the gate of a replica of M3a' whose source sits on a long NMOS in triode with its
+* gate on VCN1. The drop across that device stands for VDS of M3a. It follows the saturation
+* voltage of M3a over process and temperature and does not move with the resistor corner.
+XMNC VCN1 VCN1 VN0 VSSA sky130_fd_pr__nfet_01v8 w=3.12 l=0.5 ad=0.9048 as=0.9048 pd=6.82 ps=6.82 ; replica of M3a', 20 uA
+XMNB VN0 VCN1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.2 l=2 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; triode, 0.28 V at -40 C to 0.41 V at 105 C
 
 * INPUT COMMON MODE
 XRI3 PC2 VS2NW VSSA sky130_fd_pr__res_high_po_0p35 l=27.5 ; 30 kohm, keeps the cascode under 1.7 V

@@ -3,7 +3,8 @@
 * control-side refresh switches hold CTRL at VCMREF, so no .ic is needed.
 
 * switch-driver rails near their values, for the latches of the drivers
-.nodeset v(xdut.vmnl)={vdd/2-0.55} v(xdut.vmnh)={vdd/2+1.15} v(xdut.vmph)={vdd/2+0.55} v(xdut.vmpl)={vdd/2-1.15} v(xdut.vhil)={vdd-1.7}
+.nodeset v(xdut.vmnl)={vdd*25/72} v(xdut.vmnh)={vdd*59/72} v(xdut.vmph)={vdd*47/72} v(xdut.vmpl)={vdd*14/72} v(xdut.vhil)={vdd*38/72}
+.nodeset v(xdut.vcl)={vdd*28/72} v(xdut.vpb)={vdd*36/72}
 
 * outputs and CMFB control near their levels
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.ctrl)={vdd-1.3}

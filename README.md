@@ -1,15 +1,16 @@
 # bagstack
 
-bagstack is a fully differential switched-capacitor gain-of-4 driver for the 5 MS/s SAR
-input of a microcontroller. It is built in SKY130 on 1.8 V core devices alone and runs from a
-3.0 to 3.6 V analog rail. The amplifier is a stacked recycling folded-cascode (RFC) OTA with
-K = 3 split mirrors: its PMOS and NMOS triple stacks share the 3.3 V rail so that no device
-sees more than 1.7 V, and the PMOS cascodes keep their n-wells on their own sources. Every NMOS
-of the OTA has its body on VSSA, because its highest NMOS gate, the folding cascodes' VCN2,
-sits at 1.50 V at 3.6 V (stress bench, tt, schematic), under the 1.7 V design limit for VGB. The deep-n-well p-wells belong to the switches and drivers of the MID and
-HI domains. Every switch gate is driven by a level-shifted driver in the voltage domain of its
-channel. A transmission-gate mux routes the outputs and a bias
-readout onto the analog test bus for production test.
+bagstack is a fully differential switched-capacitor gain-of-4 driver for the 5 MS/s SAR input
+of a microcontroller. It is built in SKY130 on 1.8 V core devices alone and runs from a 3.0 to
+3.6 V analog rail. The amplifier is a stacked recycling folded-cascode (RFC) OTA with K = 3
+split mirrors: its PMOS and NMOS triple stacks share the 3.3 V rail so that no device sees more
+than 1.7 V, and the PMOS cascodes keep their n-wells on their own sources. Every NMOS of the
+OTA has its body on VSSA, because its highest NMOS gate, the folding cascodes' VCN2, sits at
+1.50 V at 3.6 V (stress bench, tt, schematic), under the 1.7 V design limit for VGB. The
+deep-n-well p-wells belong to the switches and drivers of the MID and HI domains. Every switch
+gate is driven by a level-shifted driver in the voltage domain of its channel. A
+transmission-gate mux routes the outputs and a bias readout onto the analog test bus for
+production test.
 
 ```
         PH1 PH1E PH2 (VDDL)          HOLD TM[1:0] PRE
