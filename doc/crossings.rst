@@ -166,18 +166,26 @@ every crossing where it ran (10 mV allowed). The output common mode at the gain 
 reading instant was 1.7 to 11.7 mV off VOCM, the most at ss_cold_rclow, where VCMREF sits
 9.3 mV under the balance point of M9.
 
+The table was made before the replica bias of VCN1 (below). With that bias we ran gain and
+loop again at three crossings (schematic, same commands): gain error -0.027 % at ss_cold_rclow,
++0.003 % at ss_cold_3v6 and -0.045 % at ff_hot_rchigh, and phase margins of 81.9, 84.4 and
+85.8 degrees (CMFB 86.9, 86.9 and 87.1 degrees).
+
 Failing cases
 -------------
 
-ff_hot_3v0 (listed). The stage does not amplify with fast devices at 105 C and 3.0 V. The PMOS
-triple stack has no headroom there: the bias ladder drops a fixed 0.35 V (XRP1) and 0.3 V (XRP2)
-under VBP, and with VSG(M9) at 1.21 V M9 sits at 0.45 V and M7' at 0.28 V, about their
-saturation voltages. M9 then sources less than the NMOS side sinks, the CMFB drives CTRL
-177 mV under VCMREF without restoring the balance, the output common mode settles 190 mV low
-and the input common mode follows it out of range. A larger fixed drop would take the high
-output swing at ss_cold, where the stack has about 50 mV to spare. The mend is a cascode bias
-that follows the saturation voltage of M9 and M7' (a replica of the stack) in place of the
-resistor drops. It is not built, so the case stays listed.
+ff_hot_3v0 (listed). The stage does not amplify with fast devices at 105 C and 3.0 V. We first
+blamed the PMOS cascode ladder, whose fixed drops left M9 and M7' near their saturation
+voltages there. The ladder was reworked (below), and the gain error stayed at -92.2 %. The real
+cause is in the switch driver. The four MIDP test-mux gate nodes (top_r, trp_r, tpp_r, tcp_r)
+are ratioed against a 0.7 uA load, and the low-Vt diode clamps under their cascodes draw more
+than that at fast devices and 105 C. The nodes sit near 1.18 V in place of VMPH, so TON, TCN,
+TPN and TRN are on in normal mode and the output T-switches and clamps pull OUTP and OUTN to
+VCL. With those four clamps left out of one run's netlist as a diagnostic, the gain error was
+-0.169 %. A first mend (2 uA loads, standard-Vt clamps) gave -0.175 % at this crossing, but in
+the stress bench at ss_cold and 3.6 V the operating point then came from ngspice's transient
+fallback with the 50 pF test bus charged to 1.99 V, and the bus NMOS reached 1.990 V at the
+gain-check entry. That mend was not kept, and the case stays listed.
 
 ff_hot_rchigh (mended). The S2 NMOS p-wells sat on VMPL (0.71 V there). In the read phase of
 the gain check the bus pulled the output common mode down by 0.3 V, the summing nodes followed
@@ -188,10 +196,15 @@ ss_cold_rclow at 3.6 V (partly mended). The cascodes of the bias readout copy (X
 the switch-driver current IBSP (XMPC3) held 1.86 V, because the resistors under them set their
 drain voltages and are 25 % low there. XRD1 is now 12 kohm and XRS 100 kohm, which gives 1.66 V
 and 1.71 V at this crossing and leaves at least 0.6 V across them with high resistors at
-3.0 V (ramp bench, ss_cold). Two overruns remain. The mirror cascodes M3a' and M4a' reach
-1.815 V and the folding cascode M6 1.802 V at the first amplify edges, when the slewing side of
-the quad takes its folding node up to the tail node, and the bias readout NMOS of the test mux
-(XTRN) is forward by 0.161 V at 5.1 us, in the test-mode release. Both are listed.
+3.0 V (ramp bench, ss_cold). The mirror cascodes M3a' and M4a' reached 1.815 V and the folding
+cascode M6 1.802 V at the first amplify edges. VCN1 now comes from a replica of M3a' over a
+long NMOS in triode, whose drop follows the saturation voltage of M3a over process and
+temperature, and the PMOS ladder moves 40 mV from M9 to M7'. With that bias the same run gives
+1.750, 1.751 and 1.767 V, and every stack device is at least 111 mV out of triode at the eight
+corners and crossings (gate bias only, operating point). Two overruns remain and are listed.
+The bias readout NMOS of the test mux (XTRN) is forward by 0.161 V at 5.1 us, in the test-mode
+release. The bus NMOS of the test mux reach 1.983 V in the run with the new bias, whose
+operating point came from the transient fallback with the bus charged to 1.97 V.
 
 Overrange
 ---------
@@ -224,4 +237,4 @@ and of the output-side CMFB refresh switches are forward by up to 0.16 V, as des
 foresaw for outputs beyond 1.1 times full scale. The worst device is a LO-domain gate of the
 switch driver at tt (1.746 V, XLC_HBP) and the folding cascode M6 at ff_hot (1.814 V |VDS| at
 the first amplify edge, with its output at the top of the swing). The overrange case is
-outside the stress rows, and it is listed.
+outside the stress rows, and it is listed. It was run before the bias change above.

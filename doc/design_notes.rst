@@ -252,3 +252,24 @@ Wire loads and LVS
 LVS refuses ideal elements, so the estimated wire-load capacitors of ota_core had to leave its
 schematic before LVS could pass. The extraction now brings the real wiring, 163 fF in all, of
 which 54 fF is the n-well to the substrate.
+
+Mirror cascodes over 1.8 V with low resistors
+---------------------------------------------
+VCN1 came from a fixed 17.5 kohm drop over a diode at the density of M3a'. At slow devices,
+-40 C, low passives and 3.6 V the drop was 25 % small, and M3a' and M4a' reached 1.815 V (M6
+1.802 V) at the first amplify edges. XMNC is now a replica of M3a' whose source sits on a long
+NMOS in triode with its gate on VCN1, so the drop follows the saturation voltage of M3a (0.28 V
+at -40 C to 0.41 V at 105 C) and not the resistor corner. The PMOS ladder gives 40 mV of M9's
+drop to M7'. The first replica sizing (1.4 um) put M4a' at 1.8002 V in the stress bench at
+ss_cold and 3.6 V, because S3A sat 45 mV lower at cold than with the resistor. At 1.2 um it
+reads 1.768 V.
+
+Test-mux gates on at fast devices, 105 C and 3.0 V
+--------------------------------------------------
+At ff, 105 C and 3.0 V the gain error was -92 %. The low-Vt diode clamps under the cascodes of
+the four MIDP test-mux gate nodes draw more than their 0.7 uA ratioed load there, so the nodes
+fall to about 1.18 V and every T-switch and clamp is on in normal mode. Stronger 2 uA loads with
+standard-Vt clamps gave -0.175 % at that crossing, but the stress bench at ss_cold and 3.6 V
+then took its operating point from ngspice's transient fallback with the test bus charged to
+1.99 V, and the bus NMOS reached 1.990 V. The change was taken back, and the case is listed
+until the driver's operating point is defined (design review V7).

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the requirements and
 the plan, and a second reading of the plan added three cases (C1 to C3). The table keeps each
 failing case, how serious it is, the fix as built, and the run that covers it with its result.
-Results are schematic figures from the sign-off run of 2026-12-25 unless a block bench is named.
+Results are schematic figures, with the OTA core extracted, from the sign-off run of the
+clean-clone CI run named in the README, unless a block bench or another run is named.
 
 Serious findings
 ----------------
@@ -25,19 +26,19 @@ Serious findings
      - Bus side is a PMOS with its n-well at VMID + 0.55 V (gate VMID - 1.15 V on, VMID - 0.55 V
        off) beside an NMOS whose deep-n-well p-well is at 0 V while off. Middle nodes clamp to
        VMID - 0.55 V.
-     - stress bench (stress_v, stress_wells): ATB idles 0.16 mV above 0 V at tt and 14 mV at ff, 105 C (tmux block bench). stress_wells is still open with 67 to 105 forward junctions, most of them in switch-driver test-mode nodes
+     - stress bench (stress_v, stress_wells): 1.760 to 1.774 V at the four corners and 0 junctions at the four corners at 3.6 V. The idle bus sits 27 mV above 0 V at ff and 105 C (tmux block bench), since TBP is off at VCL
    * - R2
      - Closing the mux onto 50 pF at 0 V pulls OUTP far below the MID window.
      - serious
-     - The bus is precharged to the clamp level, then to VOCM (PRE), before the output side
+     - The bus is precharged to the clamp level, then to VDDA/2 (PRE), before the output side
        closes. The switch drivers decode the order from TM, PRE and HOLD.
-     - stress bench, mux bench (gain_dev_pct): mux_gain met, 0.0019 to 0.028 %. The clamp-level step draws the bus charge from VMNL, whose droop lets OUTN and the Cf plate forward-bias the MIDP n-well by up to 0.45 V at 1.3 us, so stress_wells stays open (design notes)
+     - stress bench, mux bench (gain_dev_pct): mux_gain 0.010 to 0.050 %. The bus charge now comes from the driver's own VCL and VPB buffers (design review V5 and V13 below)
    * - R3
      - CMFB refresh switches on the control side sit near VDDA - 1 V, above the MID window.
      - serious
      - Control-side switches are in the HI domain (VDDA - 1.7 V to VDDA, NMOS p-well at
        VDDA - 1.7 V).
-     - stress bench: the control-side switches are HI devices. The worst CMFB device is an output-side MIDN NMOS at 2.33 V VGB during the test-mode transition, inside the open stress rows
+     - stress bench: the control-side switches are HI devices, and the worst CMFB device is a control-side PMOS at 1.76 V |VGB| (stress bench, ff_hot, 3.6 V)
    * - R4
      - Bias readout of a current into 10 Mohm and 50 pF settles only 2.5 % in a step.
      - serious
@@ -50,13 +51,13 @@ Serious findings
      - 1 Gohm from VGP and VGN to VICM. The refresh capacitors are replaced by their average,
        1/(Cr fclk) from OUTP - (VOCM - VCMREF) to the control node for each side, because a
        path to VCMREF alone leaves the output common mode undefined (design notes).
-     - loop bench prints op_err_mv: 1.2 mV in a development run at tt; in the sign-off run 3.5 and 4.0 mV at ss_hot and ff_hot, but 70 and 68 mV at ss_cold and tt, where the operating point converged only through ngspice's transient fallback. Open and listed
+     - loop bench prints op_err_mv: 1.8 to 3.5 mV at the four corners (design review V11 below)
    * - R6
      - Transient benches start from a floating operating point and read before the CMFB settles.
      - serious
-     - Every clocked bench sets .ic on the outputs (VOCM) and on the control node (VCMREF,
-       taken from a first operating point).
-     - stage and gain benches print cm_err_mv: 5.1 to 9.6 mV of output CM error at the reading instant over the four corners
+     - Every clocked bench starts with PH1, PH1E and PH2 high for 0.2 ns, so every switch is
+       closed in the operating point, the outputs sit at VOCM and CTRL at VCMREF.
+     - stage and gain benches print cm_err_mv: 4.1 to 8.8 mV of output CM error at the gain bench's reading instant over the four corners (development runs of the gain bench)
 
 Minor findings
 --------------
@@ -90,7 +91,7 @@ Minor findings
      - minor
      - Capacitors from unit cap_mim_m3_1 cells, budget 0.075 % for mismatch and 0.03 % for
        settling.
-     - gain bench, gain_error_mismatch: -0.151 to +0.032 % in the 38 of 40 mismatch runs that finished; two runs timed out, so the row is open
+     - gain bench, gain_error_mismatch: -0.099 to +0.028 % in 40 of 40 runs
    * - R11
      - Mux error with 2 kohm of path Ron.
      - minor
@@ -100,18 +101,18 @@ Minor findings
      - Outputs beyond 1.1 times full scale leave the MID window.
      - minor
      - Overrange to 1.2 times full scale is a listed run outside CI.
-     - not run yet; listed in signoff/pending
+     - run once outside CI (make overrange, doc/crossings.rst): the gain holds (2.400 V step at tt), the S4, S6 and CMFB wells are forward by up to 0.16 V and M6 reaches 1.814 V at ff_hot. Listed
    * - R13
      - At 3.6 V, M5 and M7 sit at 1.65 to 1.75 V.
      - minor
      - PMOS cascode gates are referred to VDDA (resistor offsets below VBP) and NMOS cascode
        gates to VSSA, so M9 and M7' together take 0.8 V and the folding nodes sit at 0.63 V.
-     - stress bench, worst device named: no OTA device is among the worst; the overruns named are switch-driver and switch devices in test-mode transitions
+     - stress bench, worst device named: the worst OTA devices are M3a' and M4a' at 1.768 V at ss_cold and 3.6 V, under 1.8 V but over the 1.7 V design rule
    * - R14
      - 110 transients fit 30 minutes only below 15 CPU seconds per simulated microsecond.
      - minor
      - Benches stay under 10 us except the 10 us ramp, at a 2 ns print step.
-     - CI log: about 4 CPU seconds per simulated microsecond (stage bench, 17.4 s for 4.2 us); the whole sign-off took 6.4 minutes on 8 cores and 48 CPU minutes in the clean-clone CI run
+     - CI log: the clean-clone CI run took 2033 s of wall time and 139 CPU minutes on 8 cores, with a second copy of the run beside it for its first 27 minutes. The stage bench costs 57 CPU seconds for 4.2 us at tt (13.7 s per simulated microsecond), up from 17.4 s with the earlier driver
 
 Second reading
 --------------
@@ -131,12 +132,13 @@ Second reading
      - serious
      - Bus NMOS in a deep-n-well p-well: 0 V while off, lifted with its gate (p-well to
        VMID - 1.15 V, gate to VMID + 0.55 V) once the bus has reached the clamp level.
-     - project row mux_gain_ss_cold_3v6 (mux bench at ss_cold, 3.6 V): 0.020 %, met
+     - project row mux_gain_ss_cold_3v6 (mux bench at ss_cold, 3.6 V): 0.022 %, met
    * - C2
      - HOLD and PRE had no agreed timing, and PRE had to select two precharge levels.
      - serious
      - The switch drivers decode every switch state from TM, PRE and HOLD (doc/switch_states.rst). PRE low with TM set gives the clamp level, PRE high gives
-       VOCM. HOLD may change only inside PH2. The sequencer must keep that rule.
+       VDDA/2 from the driver's VPB buffer. HOLD may change only inside PH2, and TM returns to 0 only after a clamp-level
+       step of at least 0.3 us. The sequencer must keep these rules.
      - sequencer not built; listed in signoff/pending
    * - C3
      - In the offset readout S3 stays on in PH2 and shorts the outputs through three switches.
@@ -167,34 +169,34 @@ the README, unless a block bench or the crossings run is named.
      - The device is gone. Every rail is a tap of one res_high_po string across VDDA, and
        series poly resistors or cascodes on divider taps take the voltage a mirror device
        would see beyond 1.7 V.
-     - stress bench at 3.6 V (stress_v): STRESSV
+     - stress bench at 3.6 V (stress_v): 1.760 to 1.774 V at the four corners
    * - V2
      - 115 devices over 1.8 V in normal operation at tt and 3.6 V, from LO gates and shifter
        stacks ringing past their rails at the clock edges.
      - serious
      - The LO logic runs from VLO = 0.9 VDDL, every pin reaches it through the same 0.9
        divider, the S2 delay is an RC, and every node between series devices has 20 fF of MIM.
-     - stress bench at 3.6 V (stress_v): STRESSV
+     - stress bench at 3.6 V (stress_v): 1.760 to 1.774 V at the four corners
    * - V3
      - S2 PMOS n-wells on VICM forward by 0.31 V when the summing nodes are kicked, S2 NMOS
        p-well on VMPL forward by 0.24 V at the first edge.
      - serious
      - The S2 PMOS n-wells sit on VS2NW, 0.5 V above VICM. The S2 NMOS sits on the substrate,
        and its VGB is the LO high level, 0.9 VDDL.
-     - stress bench at 3.6 V (stress_wells): STRESSW; crossing ff_hot_rchigh, 0 junctions
+     - stress bench at 3.6 V (stress_wells): 0 junctions at the four corners; crossing ff_hot_rchigh, 0 junctions
    * - V4
      - Refresh and other floating plates started far from their levels in every clocked bench.
      - serious
      - Every clocked bench starts with PH1, PH1E and PH2 high for 0.2 ns, so every switch is
        closed in the operating point and each plate starts at its level.
-     - stress bench (stress_wells, including the first nanoseconds): STRESSW
+     - stress bench (stress_wells, including the first nanoseconds): 0 junctions at the four corners
    * - V5
      - The middle-node clamps charged the 50 pF bus from VMNL, which fell from 1.20 V to 0.55 V.
      - serious
      - Two bus buffers of the driver, VCL for the clamp-level steps and VPB for the precharge,
        carry all bus charge. No domain rail does.
-     - stress bench, gain-check step (stress_v, stress_wells): STRESSV, STRESSW; mux bench
-       (mux_gain): MUXG
+     - stress bench, gain-check step (stress_v, stress_wells): 1.760 to 1.774 V at the four corners, 0 junctions at the four corners; mux bench
+       (mux_gain): mux_gain 0.010 to 0.050 %
    * - V6
      - Domain spans followed the poly-resistor corner, up to 1.98 V.
      - serious
@@ -207,8 +209,13 @@ the README, unless a block bench or the crossings run is named.
      - 22 of 110 sign-off runs reached their operating point only through the transient
        fallback, and two mismatch runs gave no value.
      - serious
-     - FIXV7
-     - RESV7
+     - Not fixed. Every plate now has a DC path at time zero (V4), the loop bench starts its AC
+       operating point from the held transient, and the rail node sets follow the divider. The
+       switch driver alone still needs up to 741 Newton iterations at ss, -40 C and 3.6 V,
+       most of them in the chained MIDP, MIDN and HI shifters.
+     - signoff notes the transient fallback for stage, gain, loop, psrr, stress and mux in the
+       CI run; every mismatch sample now gives a value (40 of 40 and 32 of 32). Listed as
+       open (operating_point)
    * - V8
      - Output common mode 26 to 37 mV off 5 us after a supply ramp, 5 to 10 mV in steady
        operation.
@@ -216,7 +223,7 @@ the README, unless a block bench or the crossings run is named.
      - Cr is Cc/2 (the start-up error falls to 0.72 a clock), and VCMREF comes from VBP through
        25 kohm with 4 pF to VDDA. Of the steady error, 2.3 to 5.2 mV is VCMREF under the M9
        balance point (gain bench, balance_mv), the rest refresh charge injection.
-     - ramp bench (startup_cm): STARTCM
+     - ramp bench (startup_cm): 1.5 to 7.8 mV at the four corners for both ramps (was up to 36.9 mV)
    * - V9
      - The README placed deep-n-well p-wells in the OTA, whose NMOS bodies are all on VSSA.
      - minor
@@ -233,14 +240,14 @@ the README, unless a block bench or the crossings run is named.
      - minor
      - A second OTA with its own bias loads the network side of both breaks for the AC runs,
        its outputs copying the real ones. Crossover moved from 29.1 to 26.4 MHz at tt.
-     - loop bench (phase_margin, cmfb_margin): PMRES; op_err_mv OPERR
+     - loop bench (phase_margin, cmfb_margin): 81.7 to 84.9 deg and 86.9 to 87.0 deg; op_err_mv 1.8 to 3.5 mV
    * - V12
      - The outputs reset in the sampling phase, so the settling row sees a 1 V move a side.
      - minor
      - Stated beside the settling figure in the README, with the held reverse step.
-     - stage bench (settling): SETTLE
+     - stage bench (settling): 0 to 0.050 mV at the four corners
    * - V13
      - The bus precharge drew its charge from the VOCM pin, which sagged from 1.80 V to 1.37 V.
      - serious
      - The bus is precharged from the driver's own VPB buffer. VOCM only feeds S4 and the CMFB.
-     - stress and mux benches (stress_wells, mux_gain): STRESSW, MUXG
+     - stress and mux benches (stress_wells, mux_gain): 0 junctions at the four corners, mux_gain 0.010 to 0.050 %

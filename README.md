@@ -6,7 +6,7 @@ of a microcontroller. It is built in SKY130 on 1.8 V core devices alone and runs
 split mirrors: its PMOS and NMOS triple stacks share the 3.3 V rail so that no device sees more
 than 1.7 V, and the PMOS cascodes keep their n-wells on their own sources. Every NMOS of the
 OTA has its body on VSSA, because its highest NMOS gate, the folding cascodes' VCN2, sits at
-1.50 V at 3.6 V (stress bench, tt, schematic), under the 1.7 V design limit for VGB. The
+1.52 V at 3.6 V (stress bench, tt, schematic), under the 1.7 V design limit for VGB. The
 deep-n-well p-wells belong to the switches and drivers of the MID and HI domains. Every switch
 gate is driven by a level-shifted driver in the voltage domain of its channel. A
 transmission-gate mux routes the outputs and a bias readout onto the analog test bus for
@@ -32,56 +32,85 @@ production test.
 
 ## Results
 
-Every figure below is from the schematic (every block as transistors, estimated wire loads), in
-the sign-off run of 2026-12-25 (`signoff run signoff/bagstack.toml`) at the corners tt (3.3 V,
-27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 105 C) and ff_hot (3.6 V, 105 C). A range gives
-the spread over those corners. Rows marked open are listed in signoff/pending with their reason.
+Every figure below comes from the sign-off run in the clean-clone CI run of 2026-12-25
+(`signoff run signoff/bagstack.toml` in `bash .ci/run`, commit 4f6579e), at the corners tt (3.3
+V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 105 C) and ff_hot (3.6 V, 105 C). The OTA core
+is extracted from its layout and every other block is simulated from its schematic with
+estimated wire loads. Mismatch rows give the worst sample of each corner. Open rows and parts
+are listed with their reason in signoff/pending.
 
-| row | bench | limit | result | status |
-|---|---|---|---|---|
-| function_tt | stage, tt | 1.98 to 2.02 V step | 2.0005 V | met |
-| function | stage | 1.98 to 2.02 V step | 1.9987 to 2.0005 V | met |
-| gain_error | gain | +-0.2 % | -0.066 to +0.014 % | met |
-| gain_error_mismatch | gain, 10 samples a corner | +-0.2 % | -0.151 to +0.032 % in 38 of 40 runs | open |
-| settling | stage | 2 mV at 80 ns | 0 to 0.011 mV | met |
-| phase_margin | loop | 60 deg | 83.1 to 84.9 deg | met |
-| cmfb_margin | loop, amplify-phase estimate | 50 deg | 86.3 to 86.5 deg | met |
-| psrr | psrr, 8 samples a corner | 55 dB | 78.0 dB worst, 30 of 32 runs | open |
-| stress_v | stress, 3.6 V | 1.8 V | 2.62 to 2.67 V | open |
-| stress_wells | stress, 3.6 V | 0 junctions | 67 to 105 | open |
-| mux_gain | mux | 0.1 % | 0.0019 to 0.028 % | met |
-| mux_gain_ss_cold_3v6 | mux, ss_cold at 3.6 V | 0.1 % | 0.020 % | met |
-| power | power, tt | 4 mW | 2.08 mW | met |
-| startup_cm | ramp, 1 and 10 us | 25 mV | 8.4 to 36.9 mV | open |
-| startup_gain | ramp, 1 and 10 us | 20 mV | 0.087 to 0.107 mV | met |
-| model_agreement, thd | model | 0.05 %, -74 dBc | model not built | open |
-| ramp_stress_v (stretch) | ramp, 3.6 V | 1.8 V | 2.62 to 3.60 V | open |
-| ramp_stress_wells (stretch) | ramp, 3.6 V | 0 junctions | 105 to 133 | open |
-| logic and flow rows | seq_tb, seq_flow | | sequencer not built | open |
+| row | bench | limit | tt | ss_cold | ss_hot | ff_hot | status |
+|---|---|---|---|---|---|---|---|
+| function_tt | stage | 1.98 to 2.02 V | 2.0000 V | | | | met |
+| function | stage | 1.98 to 2.02 V | 2.0000 V | 1.9994 V | 1.9995 V | 1.9992 V | met |
+| gain_error | gain | +-0.2 % | -0.013 % | -0.027 % | -0.028 % | -0.051 % | met |
+| gain_error_mismatch | gain, 10 samples | +-0.2 % | -0.036 to +0.028 % | -0.055 to +0.010 % | -0.064 to +0.004 % | -0.099 to -0.039 % | met |
+| settling | stage | 2 mV at 80 ns | 0 mV | 0.006 mV | 0.050 mV | 0.035 mV | met |
+| phase_margin | loop | 60 deg | 84.3 deg | 81.7 deg | 84.6 deg | 84.9 deg | met |
+| cmfb_margin | loop, amplify-phase estimate | 50 deg | 86.9 deg | 86.9 deg | 87.0 deg | 87.0 deg | met |
+| psrr | psrr, 8 samples | 55 dB | 75.0 dB | 72.9 dB | 74.2 dB | 74.6 dB | met |
+| stress_v | stress, 3.6 V | 1.8 V | 1.760 V | 1.774 V | 1.761 V | 1.763 V | met |
+| stress_wells | stress, 3.6 V | 0 junctions | 0 | 0 | 0 | 0 | met |
+| mux_gain | mux | 0.1 % | 0.020 % | 0.050 % | 0.010 % | 0.024 % | met |
+| mux_gain_ss_cold_3v6 | mux, 3.6 V | 0.1 % | | 0.022 % | | | met |
+| power | power | 4 mW | 2.69 mW | | | | met |
+| startup_cm | ramp, 1 and 10 us | 25 mV | 6.2 mV | 7.8 mV | 2.4 mV | 4.9 mV | met |
+| startup_gain | ramp, 1 and 10 us | 20 mV | 0.080 mV | 0.31 mV | 0.096 mV | 0.090 mV | met |
+| ramp_stress_v (stretch) | ramp, 3.6 V | 1.8 V | 3.58 V | 3.61 V | 3.60 V | 3.45 V | missed |
+| ramp_stress_wells (stretch) | ramp, 3.6 V | 0 junctions | 125 | 120 | 117 | 113 | missed |
+| model_agreement, thd | model | 0.05 %, -74 dBc | | | | | not built |
+| logic and flow rows | seq_tb, seq_flow | | | | | | not built |
 
-The stage settles to microvolts within the 80 ns because the loop crosses over at 29 MHz
-(83 degrees) and the slewing takes under 10 ns. The open stress rows come from the switch
-drivers (design notes). The plots are drawn by doc/plots/make_plots.py from schematic runs at
-tt: doc/plots/stage_step.png and doc/plots/loop_gain.png.
+Each cell is the worst value at that corner (the worst sample for mismatch rows, the worse
+ramp for the ramp rows).
 
-CPU time of one run at tt on this machine (ngspice alone, one thread):
+The outputs are reset in every sampling phase, so each amplify phase moves every output by up
+to 0.5 V and the differential output by up to 1 V, and the settling row holds as it is worded
+for that step. A held amplify phase with the reverse step (+1 V to -1 V) gave 0.011 mV at
+80 ns at ss_hot with the earlier driver (stage bench with HOLD, schematic). The loop crosses
+over at 26 MHz with 84 degrees at tt, and slewing takes under 10 ns.
 
-| bench | simulated | CPU seconds |
-|---|---|---|
-| stage | 4.2 us | 17.4 |
-| gain | 2.4 us | 12.7 |
-| loop | 3.0 us and two AC sweeps | 18.0 |
-| psrr | 6.8 us | 24.9 |
-| stress | 5.4 us | 22.6 |
-| mux | 7.0 us | 20.9 |
-| power | 3.0 us | 16.7 |
-| ramp, 1 us | 6.2 us | 24.4 |
-| ramp, 10 us | 15.2 us | 49.2 |
+The transient operating points are still fragile. At some corners and mismatch samples ngspice
+finds the operating point only through its transient fallback, and signoff notes it for the
+stage, gain, loop, psrr, stress and mux benches. This is listed as open (signoff/pending,
+operating_point).
 
-The whole stage costs about 4 CPU seconds per simulated microsecond (stage bench, 17.4 s for
-4.2 us, including both operating points), against a budget of 15. In the clean-clone run of
-`bash .ci/run` on 2026-12-25 the tests took 6 s and the whole sign-off 6.4 minutes on 8 cores
-(48 CPU minutes).
+The crossings of the supply, temperature and passive ranges that the four corners do not hold,
+and the overrange case, were run once outside CI (`make crossings`, `make overrange`). They are
+recorded in doc/crossings.rst. At fast devices, 105 C and 3.0 V the stage does not amplify
+(gain error -92 %, from the switch driver's test-mux gates), and at slow devices, -40 C, low
+passives and 3.6 V a test-mux junction and the bus NMOS miss the stress limits. Both are
+listed.
+
+### Drawn OTA core
+
+ota_core is drawn by layout/ota_core.py in gdstk (`make gds` writes build/gds/ota_core.gds).
+The input quad is two rows of eight two-finger PMOS units in a common-centroid order with dummy
+gates at the row ends. The K = 3 mirrors are one NMOS row of two-finger units in the order a c
+a b d c c a, so the three units of each M3a and M4a average to the position of the diode unit.
+An n-tap ring on CS surrounds the quad's n-well and a p-tap ring on VSSA the mirrors. The core
+measures 931.68 um2, with 163 fF of extracted wiring capacitance. Its own configuration,
+signoff/ota_core.toml, runs DRC (Magic and KLayout), LVS (netgen), extraction and the loop
+bench's phase margin on the extracted core. In the same CI run it ends SIGNOFF PASS, with phase
+margins on the extracted core of 84.3, 81.7, 84.6 and 84.9 degrees at tt, ss_cold, ss_hot and
+ff_hot, and its planted layout fault (a mirror unit drawn on the wrong drain net) is caught by
+LVS.
+
+![ota_core layout](doc/plots/ota_core_layout.png)
+
+### Run time
+
+The clean-clone run of `bash .ci/run` took 2033 s of wall time and 139 CPU minutes on 8
+cores, of which the stage's sign-off took 1920 s and the core's 69 s. A second copy of the
+same run shared the machine for its first 27 minutes, so the wall time is high; 139 CPU
+minutes on 8 cores come to about 17 minutes. The stage bench costs 57 CPU seconds for 4.2 us at tt (13.7 s per simulated
+microsecond, including its operating point), against a budget of 15. The stress bench takes
+about 140 s a corner, because its step is limited to 0.25 ns.
+
+The plots doc/plots/stage_step.png and doc/plots/loop_gain.png are drawn by
+doc/plots/make_plots.py from schematic runs at tt with the earlier switch driver, and
+doc/plots/ota_core_layout.png by doc/plots/layout_plot.py (`make layout-plot`) from the built
+GDS.
 
 ## Set-up and use
 
@@ -96,7 +125,8 @@ Two commands do the whole set-up on a fresh machine and run the design:
 `signoff run` on every configuration in signoff/.
 
 The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with venv, GNU
-make, and `signoff`, the project's sign-off tool. Only the last line of `signoff run`,
+make, Magic, netgen and KLayout (for the drawn core's checks), and `signoff`, the project's
+sign-off tool. Only the last line of `signoff run`,
 SIGNOFF PASS, is a sign-off. While rows of the specification are still open the run ends
 SIGNOFF OPEN, and every open row is listed with its reason in signoff/pending.
 
@@ -105,9 +135,10 @@ SIGNOFF OPEN, and every open row is listed with its reason in signoff/pending.
 | folder | contents |
 |---|---|
 | ip/ | one leaf cell a file (ota_core, ota_stack, cmfb, bias, gainnet, swdrv, tmux) and the parents ota.sp and bagstack.sp, which only wire leaves |
-| benches/ | the sign-off benches, plain ngspice decks; benches/blocks/ holds block benches run outside sign-off |
+| benches/ | the sign-off benches, plain ngspice decks; benches/blocks/ holds block benches and benches/crossings/ the crossing and overrange runs, both outside sign-off |
 | bagstack/ | product code: the stress checker (`python -m bagstack.stress NETLIST RAW`) |
 | sizing/ | gm/ID sweeps of the kit's devices (sizing/tables/ is generated by sizing/sweep.py), and one CELL.toml per leaf cell from which sizing/size.py derives every W |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes |
+| layout/ | the gdstk script of the drawn OTA core |
+| doc/ | design review, design notes, switch states, crossings and overrange runs, plots |
 | tests/ | pytest tests; tests/cases/ holds inputs that the project writes itself |
