@@ -88,11 +88,14 @@ RLCB ctrll vcmrefl {rhold}
 ELP outpl 0 outp 0 1
 ELN outnl 0 outn 0 1
 
-* switch-driver rails near their values, for the latches of the drivers
-.nodeset v(vmnl)={vdd*25/72} v(vmnh)={vdd*59/72} v(vmph)={vdd*47/72} v(vmpl)={vdd*14/72} v(vhil)={vdd*38/72}
-.nodeset v(vcl)={vdd*28/72} v(vpb)={vdd*36/72}
+* NEWTON START (design review V7)
+* The held transient starts from the bench's own solution at the nearest sign-off state,
+* for the same reason as the clocked benches of the stage.
+.include $ROOT/benches/include/start_loop.sp
 
 .control
+alterparam start_temp = $temp
+reset
 * held amplify phase in the real circuit: breaks shorted, DC paths removed
 tran 2n 3.0u 2.98u
 meas tran tr_outp find v(outp) at=2990n

@@ -25,6 +25,8 @@ xdut vdda 0 vddl inp inn outp outn vocm iref ph1 ph1e ph2 hold tm0 tm1 pre atb0 
 .include $ROOT/benches/include/settled.sp
 
 .control
+alterparam start_temp = $temp
+reset
 save v(outp) v(outn) v(atb0) v(atb1) v(inps) v(inns) v(xdut.vcmref)
 tran 2n 7.0u
 let vod = v(outp) - v(outn)

@@ -21,6 +21,8 @@ xdut vdda 0 vddl inp inn outp outn vocm iref ph1 ph1e ph2 hold tm0 tm1 pre atb0 
 .include $ROOT/benches/include/settled.sp
 
 .control
+alterparam start_temp = $temp
+reset
 save v(vdda) v(vddl) v(iref) v(ph1s) v(ph1es) v(ph2s) i(VDDA) i(VDDL) i(VPH1) i(VPH1E) i(VPH2)
 tran 2n 3.0u
 let p_vdda = -v(vdda)*i(VDDA)

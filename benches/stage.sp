@@ -23,6 +23,8 @@ xdut vdda 0 vddl inp inn outp outn vocm iref ph1 ph1e ph2 hold tm0 tm1 pre atb0 
 .include $ROOT/benches/include/settled.sp
 
 .control
+alterparam start_temp = $temp
+reset
 save v(outp) v(outn) v(vocm) v(xdut.ctrl) v(xdut.vcmref)
 tran 2n 4.2u
 let vod = v(outp) - v(outn)

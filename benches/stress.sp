@@ -26,6 +26,8 @@ xdut vdda 0 vddl inp inn outp outn vocm iref ph1 ph1e ph2 hold tm0 tm1 pre atb0 
 .include $ROOT/benches/include/settled.sp
 
 .control
+alterparam start_temp = $temp
+reset
 * The step is held to 0.25 ns. At the default 1 ns steps the trapezoidal rule rang on the
 * switch-gate nets by up to 0.1 V, and the checker takes every peak.
 tran 2n 5.4u 0 0.25n

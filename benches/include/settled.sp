@@ -2,9 +2,9 @@
 * With every switch closed at time zero, S4 and S6 hold the outputs at VOCM and the
 * control-side refresh switches hold CTRL at VCMREF, so no .ic is needed.
 
-* switch-driver rails near their values, for the latches of the drivers
-.nodeset v(xdut.vmnl)={vdd*25/72} v(xdut.vmnh)={vdd*59/72} v(xdut.vmph)={vdd*47/72} v(xdut.vmpl)={vdd*14/72} v(xdut.vhil)={vdd*38/72}
-.nodeset v(xdut.vcl)={vdd*28/72} v(xdut.vpb)={vdd*36/72}
-
-* outputs and CMFB control near their levels
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.ctrl)={vdd-1.3}
+* Newton start for the operating point (design review V7)
+* From a cold guess the plain operating point wandered for thousands of iterations at ff 105 C
+* and on most mismatch samples, and gmin stepping failed where the class-A domain rails of the
+* switch driver gave way under the stepping conductance. The node sets are the stage's own
+* solution at the nearest sign-off state, and each deck sets start_temp before it runs.
+.include start_stage.sp
