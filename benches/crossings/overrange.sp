@@ -21,6 +21,8 @@ xdut vdda 0 vddl inp inn outp outn vocm iref ph1 ph1e ph2 hold tm0 tm1 pre atb0 
 .include $ROOT/benches/include/settled.sp
 
 .control
+alterparam start_temp = $temp
+reset
 tran 2n 3.0u
 write overrange.raw
 let vod = v(outp) - v(outn)
