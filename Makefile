@@ -29,6 +29,7 @@ sizing: $(PY)
 
 # block benches outside sign-off, at tt
 blocks:
+	mkdir -p runs/swdrv runs/tmux
 	for deck in benches/blocks/*.sp; do ngspice -b $$deck || exit 1; done
 
 # drawn OTA core, and its picture for the documents

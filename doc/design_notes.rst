@@ -273,3 +273,29 @@ standard-Vt clamps gave -0.175 % at that crossing, but the stress bench at ss_co
 then took its operating point from ngspice's transient fallback with the test bus charged to
 1.99 V, and the bus NMOS reached 1.990 V. The change was taken back, and the case is listed
 until the driver's operating point is defined (design review V7).
+
+Operating points from ngspice's transient fallback
+--------------------------------------------------
+In the CI run of the stage before this fix, 35 of 110 sign-off runs took their operating point
+from ngspice's transient fallback. Plain Newton from ngspice's cold guess needs 117 iterations
+at ss 105 C (limit 100) and never converges on most failing runs, and the gmin and source
+stepping that follow both fail. The cause is in the switch driver. Under the stepping
+conductance (1e-7 S on every node) the class-A domain rails give way, VMNH falls to 1.1 V, and
+when the conductance is stepped down the shifter latches have to resolve again, a fold at which
+gmin stepping stops (mux bench at tt). With the seven rails replaced by ideal sources, gmin or
+source stepping completed on each of the three runs tried. Node sets that were only close, with
+rail fractions for the latches and rounded bias levels, left 2 of 35 runs falling back and made
+another fail, because the Newton path is sensitive to a few tens of millivolts in the start.
+The fallback also chose states the DC solution does not have: the 50 pF test bus stood at 1.0
+to 1.6 V after it, against 0 to 27 mV in the true operating point.
+
+The clocked benches and the loop bench now start Newton from their own solution at the nearest
+sign-off state. ``benches/include/start_state.py`` runs a bench at each corner at its own
+supply and at 3.6 V, and writes the initial transient solution as node sets keyed on the
+temperature, VDDL and VDDA (``make start-state``, two passes, so the second pass starts from the
+first and records plain operating points). Each deck sets ``start_temp`` from ``$temp`` with
+``alterparam`` and ``reset``, because ngspice gives ``.param`` no access to the temperature; the
+reset draws the same mismatch sample again. Every one of the 90 stage-bench runs of that CI run
+(all corners, supplies and mismatch samples) then converged by plain Newton in 7 to 10
+iterations (operating point only, from the CI decks). The node sets must be regenerated after a
+circuit change. A stale set shows as signoff's fallback note.

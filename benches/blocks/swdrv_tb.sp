@@ -88,7 +88,7 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-write /work/main/runs/swdrv/swdrv_tb.raw
+write runs/swdrv/swdrv_tb.raw
 
 * RAILS
 meas tran vmid_mean avg v(vmid) from=250n to=650n

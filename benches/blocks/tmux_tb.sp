@@ -140,7 +140,7 @@ echo "ron_kohm = $&ron_kohm"
 
 * TEST SEQUENCE
 tran 10n $&tend 0 20n
-write /work/main/runs/tmux/tmux_tb.raw
+write runs/tmux/tmux_tb.raw
 meas tran atb0_read find v(atb0) at=$&tread
 meas tran atb1_read find v(atb1) at=$&tread
 meas tran atb0_rd find v(atb0) at=$&tbias
