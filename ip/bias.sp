@@ -1,28 +1,43 @@
 .subckt bias VDDA VSSA IREF RDEN VBP VCP1 VCP2 VCN1 VCN2 VICM VMID VCMREF IBSN IBSP VRD VS2NW
 
 * REFERENCE INPUT
-XMNR IREF IREF VSSA VSSA sky130_fd_pr__nfet_01v8 w=3.1 l=1 ad=0.899 as=0.899 pd=6.78 ps=6.78 ; takes IREF, 20 uA
+* Every NMOS mirror device is a 10 uA unit of the reference. A half-width copy sits in another
+* model width bin and gave 9.5 uA, and a series pair of units gives 9 uA.
+XMNRA IREF IREF VSSA VSSA sky130_fd_pr__nfet_01v8 w=3.1 l=1 ad=0.899 as=0.899 pd=6.78 ps=6.78 ; takes IREF, 20 uA
+XMNRB IREF IREF VSSA VSSA sky130_fd_pr__nfet_01v8 w=3.1 l=1 ad=0.899 as=0.899 pd=6.78 ps=6.78
 
 * NMOS SINKS
-XMNS1 NS1 IREF VSSA VSSA sky130_fd_pr__nfet_01v8 w=3.1 l=1 ad=0.899 as=0.899 pd=6.78 ps=6.78 ; sink of the PMOS ladder, 20 uA
-XMNS3 NS3 IREF VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 ; IBSN, 10 uA
+XMNS1A NS1 IREF VSSA VSSA sky130_fd_pr__nfet_01v8 w=3.1 l=1 ad=0.899 as=0.899 pd=6.78 ps=6.78 ; sink of the PMOS ladder, 20 uA
+XMNS1B NS1 IREF VSSA VSSA sky130_fd_pr__nfet_01v8 w=3.1 l=1 ad=0.899 as=0.899 pd=6.78 ps=6.78
+XMNS3 NS3 IREF VSSA VSSA sky130_fd_pr__nfet_01v8 w=3.1 l=1 ad=0.899 as=0.899 pd=6.78 ps=6.78 ; IBSN, 10 uA
 
 * PMOS LADDER
-XMPB VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5.76 l=1 ad=1.6704 as=1.6704 pd=12.1 ps=12.1 ; diode at the density of M9, 20 uA
+XMPB VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5.43 l=1 ad=1.575 as=1.575 pd=11.44 ps=11.44 ; diode at the density of M9, 20 uA
 XRP1 VBP VCP1 VSSA sky130_fd_pr__res_high_po_0p35 l=14.2 ; 15.5 kohm, puts 0.31 V across M9
 XRP2 VCP1 VCP2 VSSA sky130_fd_pr__res_high_po_0p35 l=15.6 ; 17 kohm, puts 0.34 V across M7'
 XRP3 VCP2 NS1 VSSA sky130_fd_pr__res_high_po_0p35 l=18.3 ; 20 kohm, keeps the sink under 1.7 V
 
 * PMOS SOURCES
-XMPS1 PS1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5.76 l=1 ad=1.6704 as=1.6704 pd=12.1 ps=12.1 ; source of the NMOS ladder, 20 uA
-XMPC1 PC1 VCP1 PS1 PS1 sky130_fd_pr__pfet_01v8 w=15.36 l=0.5 ad=4.4544 as=4.4544 pd=31.3 ps=31.3 ; cascode
-XMPS2 PS2 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.88 l=1 ad=0.8352 as=0.8352 pd=6.34 ps=6.34 ; source of VICM, 10 uA
-XMPC2 PC2 VCP1 PS2 PS2 sky130_fd_pr__pfet_01v8 w=7.68 l=0.5 ad=2.2272 as=2.2272 pd=15.94 ps=15.94 ; cascode
-XMPS3 PS3 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.88 l=1 ad=0.8352 as=0.8352 pd=6.34 ps=6.34 ; IBSP, 10 uA
-XMPC3 PC3 VCP1 PS3 PS3 sky130_fd_pr__pfet_01v8 w=7.68 l=0.5 ad=2.2272 as=2.2272 pd=15.94 ps=15.94 ; cascode
-XMPS4A PS4 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5.76 l=1 ad=1.6704 as=1.6704 pd=12.1 ps=12.1 ; readout copy unit, 20 uA
-XMPS4B PS4 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5.76 l=1 ad=1.6704 as=1.6704 pd=12.1 ps=12.1 ; readout copy unit, 20 uA
-XMPC4 PC4 VCP1 PS4 PS4 sky130_fd_pr__pfet_01v8 w=30.72 l=0.5 ad=8.9088 as=8.9088 pd=62.02 ps=62.02 ; cascode
+* The 10 uA sources sit in a narrower model width bin than XMPB, so their widths come from a
+* simulation at their own width, not from half of XMPS1.
+XMPS1 PS1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5.43 l=1 ad=1.575 as=1.575 pd=11.44 ps=11.44 ; source of the NMOS ladder, 20 uA
+XMPC1A PC1 VCP1 PS1 PS1 sky130_fd_pr__pfet_01v8 w=7.52 l=0.5 ad=2.181 as=2.181 pd=15.62 ps=15.62 ; cascode unit, 10 uA
+XMPC1B PC1 VCP1 PS1 PS1 sky130_fd_pr__pfet_01v8 w=7.52 l=0.5 ad=2.181 as=2.181 pd=15.62 ps=15.62
+
+XMPS2 PS2 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.53 l=1 ad=0.7337 as=0.7337 pd=5.64 ps=5.64 ; source of VICM, 10 uA
+XMPC2 PC2 VCP1 PS2 PS2 sky130_fd_pr__pfet_01v8 w=7.52 l=0.5 ad=2.181 as=2.181 pd=15.62 ps=15.62
+
+XMPS3 PS3 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.53 l=1 ad=0.7337 as=0.7337 pd=5.64 ps=5.64 ; IBSP, 10 uA
+XMPC3 PC3 VCP1 PS3 PS3 sky130_fd_pr__pfet_01v8 w=7.52 l=0.5 ad=2.181 as=2.181 pd=15.62 ps=15.62
+
+XMPS4A PS4 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5.43 l=1 ad=1.575 as=1.575 pd=11.44 ps=11.44 ; readout copy, 50 uA
+XMPS4B PS4 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5.43 l=1 ad=1.575 as=1.575 pd=11.44 ps=11.44
+XMPS4C PS4 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.53 l=1 ad=0.7337 as=0.7337 pd=5.64 ps=5.64
+XMPC4A PC4 VCP1 PS4 PS4 sky130_fd_pr__pfet_01v8 w=7.52 l=0.5 ad=2.181 as=2.181 pd=15.62 ps=15.62
+XMPC4B PC4 VCP1 PS4 PS4 sky130_fd_pr__pfet_01v8 w=7.52 l=0.5 ad=2.181 as=2.181 pd=15.62 ps=15.62
+XMPC4C PC4 VCP1 PS4 PS4 sky130_fd_pr__pfet_01v8 w=7.52 l=0.5 ad=2.181 as=2.181 pd=15.62 ps=15.62
+XMPC4D PC4 VCP1 PS4 PS4 sky130_fd_pr__pfet_01v8 w=7.52 l=0.5 ad=2.181 as=2.181 pd=15.62 ps=15.62
+XMPC4E PC4 VCP1 PS4 PS4 sky130_fd_pr__pfet_01v8 w=7.52 l=0.5 ad=2.181 as=2.181 pd=15.62 ps=15.62
 
 * NMOS LADDER
 XRN3 PC1 VCN2 VSSA sky130_fd_pr__res_high_po_0p35 l=13.7 ; 15 kohm, keeps the cascode under 1.7 V
@@ -32,14 +47,14 @@ XRN2 VCN2 VCN1 VSSA sky130_fd_pr__res_high_po_0p35 l=16 ; 17.5 kohm, puts the fo
 * VCN1 is the gate of a replica of M3a' whose source sits on a long NMOS in triode with its
 * gate on VCN1. The drop across that device stands for VDS of M3a. It follows the saturation
 * voltage of M3a over process and temperature and does not move with the resistor corner.
-XMNC VCN1 VCN1 VN0 VSSA sky130_fd_pr__nfet_01v8 w=3.12 l=0.5 ad=0.9048 as=0.9048 pd=6.82 ps=6.82 ; replica of M3a', 20 uA
+XMNC VCN1 VCN1 VN0 VSSA sky130_fd_pr__nfet_01v8 w=3.51 l=0.5 ad=1.018 as=1.018 pd=7.6 ps=7.6 ; replica of M3a', 20 uA
 XMNB VN0 VCN1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.2 l=2 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; triode, 0.28 V at -40 C to 0.41 V at 105 C
 
 * INPUT COMMON MODE
 XRI3 PC2 VS2NW VSSA sky130_fd_pr__res_high_po_0p35 l=27.5 ; 30 kohm, keeps the cascode under 1.7 V
 XRI2 VS2NW VICM VSSA sky130_fd_pr__res_high_po_0p35 l=45.8 ; 50 kohm
 XRI1 VICM VI0 VSSA sky130_fd_pr__res_high_po_0p35 l=9.2 ; 10 kohm
-XMNI VI0 VI0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 ; diode under VICM, 10 uA
+XMNI VI0 VI0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.74 l=1 ad=0.5046 as=0.5046 pd=4.06 ps=4.06 ; diode under VICM, 10 uA, sets a level and mirrors nothing
 XCI VICM VSSA sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; 10 pF, holds VICM while S2 closes
 
 * S2 N-WELL
@@ -58,8 +73,11 @@ XRB IBSN NS3 VSSA sky130_fd_pr__res_high_po_0p35 l=119.1 ; 130 kohm, keeps the s
 XRS PC3 IBSP VSSA sky130_fd_pr__res_high_po_0p35 l=91.6 ; 100 kohm, keeps the cascode under 1.7 V with low resistors at 3.6 V
 
 * BIAS READOUT
-XRD1 PC4 VRD VSSA sky130_fd_pr__res_high_po_0p35 l=11 ; 12 kohm, keeps the cascode under 1.7 V with low resistors at 3.6 V
-XRD2 VRD VSSA VSSA sky130_fd_pr__res_high_po_0p35 l=33.9 ; 37 kohm, 1.5 V at 40 uA
+* VRD is an absolute I R, but the readout switch sits between VMNL and VMPH, which are fractions
+* of VDDA. 50 uA into 33 kohm keeps it about 0.1 V inside that window with low resistors at -40 C
+* and 3.6 V and with high resistors at 105 C and 3.0 V. At 40 uA the p-well of XTRN was forward.
+XRD1 PC4 VRD VSSA sky130_fd_pr__res_high_po_0p35 l=5.1 ; 6 kohm, keeps the cascode under 1.7 V with low resistors at 3.6 V
+XRD2 VRD VSSA VSSA sky130_fd_pr__res_high_po_0p35 l=32.5 ; 33 kohm, 1.66 V at 50 uA
 
 * MID SUPPLY
 XRM1 VDDA VMID VSSA sky130_fd_pr__res_high_po_0p35 l=183.3 ; 200 kohm

@@ -373,19 +373,16 @@ XCK_P2HN P2HN VSSA sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCK_P2HP P2HP VSSA sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * stack node clamps
-* A long diode-connected NMOS from each node under a cascode to its rail. With the input held
-* far below its source, the cascode alone lets the node leak up past its own gate at 105 C and
-* puts more than 1.7 V between the node and the input gate. The diodes carry well under 1 uA.
+* A long diode-connected NMOS from each shifter node under a cascode to its rail. With the
+* input held far below its source, the cascode alone lets the node leak up past its own gate at
+* 105 C and puts more than 1.7 V between the node and the input gate. The diodes carry well
+* under 1 uA.
 XLK_P1P_EA p1p_ea p1p_ea VMPL VMPL sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLK_P1P_EB p1p_eb p1p_eb VMPL VMPL sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLK_P2P_EA p2p_ea p2p_ea VMPL VMPL sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLK_P2P_EB p2p_eb p2p_eb VMPL VMPL sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLK_S3P_EA s3p_ea s3p_ea VMPL VMPL sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLK_S3P_EB s3p_eb s3p_eb VMPL VMPL sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLK_TOP_1 top_1 top_1 VMPL VMPL sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLK_TRP_1 trp_1 trp_1 VMPL VMPL sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLK_TPP_1 tpp_1 tpp_1 VMPL VMPL sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLK_TCP_1 tcp_1 tcp_1 VMPL VMPL sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLK_P1N_EA p1n_ea p1n_ea VMNL VMNL sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLK_P1N_EB p1n_eb p1n_eb VMNL VMNL sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLK_P2N_EA p2n_ea p2n_ea VMNL VMNL sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -472,17 +469,21 @@ XCK_TPP_IN tpp_in VSSA sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * Ratioed: one low-Vt NMOS on VMPL, fed from the LO decode, pulls each node down against a
 * 0.7 uA load, so the static nets need no latch and come up right without any edge. Two
 * inverters then drive the switch gates, because the weak load alone took 0.2 to 0.7 us.
+* The cascodes sit on VLO, with no clamp under them. From VDDL a node such as top_1 leaked up
+* past the cascode gate at 105 C, and the low-Vt diode that held it drew more than the load at
+* ff, 105 C and 3.0 V, which turned the T-switches on in normal mode. From VLO the node stays
+* at most about 1.65 V above the input gate.
 XTP_OI top_1 top_in VMPL VMPL sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTP_OK top_r VDDL top_1 VMPL sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTP_OK top_r VLO top_1 VMPL sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTP_OL top_r VMPL VMPH VMPH sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTP_RI trp_1 trp_in VMPL VMPL sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTP_RK trp_r VDDL trp_1 VMPL sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTP_RK trp_r VLO trp_1 VMPL sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTP_RL trp_r VMPL VMPH VMPH sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTP_PI tpp_1 tpp_in VMPL VMPL sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTP_PK tpp_r VDDL tpp_1 VMPL sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTP_PK tpp_r VLO tpp_1 VMPL sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTP_PL tpp_r VMPL VMPH VMPH sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTP_CI tcp_1 x_b VMPL VMPL sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTP_CK tcp_r VDDL tcp_1 VMPL sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTP_CK tcp_r VLO tcp_1 VMPL sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTP_CL tcp_r VMPL VMPH VMPH sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * MIDP output buffers
@@ -558,7 +559,7 @@ XCK_TON_RB ton_rb VSSA sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCK_TRN_RB trn_rb VSSA sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCK_TPN_RB tpn_rb VSSA sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCK_TCN_RB tcn_rb VSSA sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCK_TON TON VSSA sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCK_TON TON VSSA sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; holds TON at VMNL while OUTP moves under the T-switch gates
 XCK_TRN TRN VSSA sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCK_TPN TPN VSSA sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 

@@ -4,12 +4,12 @@
 
 * OUTPUT SIDE
 XTO1N OUTP TON MA VMNL sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 200 ohm at mid-scale
-XTO1P OUTP TOP MA VMPH sky130_fd_pr__pfet_01v8 w=24 l=0.18 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; carries the top of the range, L 0.18 for leakage
+XTO1P OUTP TOP MA VMPH sky130_fd_pr__pfet_01v8 w=24.61 l=0.18 ad=7.137 as=7.137 pd=49.8 ps=49.8 ; carries the top of the range, L 0.18 for leakage
 XTO2N OUTN TON MB VMNL sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; as XTO1N
-XTO2P OUTN TOP MB VMPH sky130_fd_pr__pfet_01v8 w=24 l=0.18 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; as XTO1P
+XTO2P OUTN TOP MB VMPH sky130_fd_pr__pfet_01v8 w=24.61 l=0.18 ad=7.137 as=7.137 pd=49.8 ps=49.8 ; as XTO1P
 
 * BIAS READOUT
-XTRN VRD TRN MA VMNL sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; small against the 37 kohm source
+XTRN VRD TRN MA VMNL sky130_fd_pr__nfet_01v8 w=2.23 l=0.15 ad=0.6467 as=0.6467 pd=5.04 ps=5.04 ; small against the 37 kohm source
 XTRP VRD TRP MA VMPH sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; small against the 37 kohm source
 
 * MIDDLE NODE CLAMPS
@@ -18,10 +18,14 @@ XTRP VRD TRP MA VMPH sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 
 XCL1N MA TCN VCL VMNL sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 1 mA bus discharge at 0.2 V
 XCL2N MB TCN VCL VMNL sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; as XCL1N
 
+* In the bias readout only MA carries a level, and MB would float with ATB1 on it. XCL2R holds
+* MB at VCL from TRN, so it needs no gate net of its own from the driver.
+XCL2R MB TRN VCL VMNL sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; takes ATB1 to VCL in 0.5 us
+
 * BUS PRECHARGE
-XPR1N VPB TPN MA VMNL sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; holds the middle node near VPB
+XPR1N VPB TPN MA VMNL sky130_fd_pr__nfet_01v8 w=4.21 l=0.15 ad=1.221 as=1.221 pd=9 ps=9 ; holds the middle node near VPB
 XPR1P VPB TPP MA VMPH sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; with the NMOS
-XPR2N VPB TPN MB VMNL sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as XPR1N
+XPR2N VPB TPN MB VMNL sky130_fd_pr__nfet_01v8 w=4.21 l=0.15 ad=1.221 as=1.221 pd=9 ps=9 ; as XPR1N
 XPR2P VPB TPP MB VMPH sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as XPR1P
 
 * BUS SIDE

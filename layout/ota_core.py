@@ -224,7 +224,7 @@ QUAD_BOTTOM = "CDABBADC"
 MIRRORS = {"a": ("G3", "S3A"), "b": ("G3", "S3B"), "c": ("G4", "S4A"), "d": ("G4", "S4B")}
 MIRROR_ROW = "acabdcca"
 
-P_WIDTH, P_LENGTH = 5810, 500      # eight fingers make the schematic's 46.47 um within 0.1 %
+P_WIDTH, P_LENGTH = 6115, 500      # eight fingers make the schematic's 48.94 um within 0.1 %
 N_WIDTH, N_LENGTH = 5035, 1000     # two fingers make 10.07 um
 
 

@@ -1,15 +1,20 @@
 import argparse
 import csv
 import math
+import shutil
+import subprocess
 import sys
+import tempfile
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
+from spicelib import RawRead
 
 from bagstack.stress import KIT_PREFIX, NetlistError, logical_lines, tokens_of
+from sizing import sweep
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = Path(__file__).resolve().parent
@@ -19,6 +24,9 @@ CELLS = ("ota_core", "ota_stack", "cmfb", "bias", "gainnet", "swdrv", "tmux")
 MODELS = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt")
 CORNER = "tt"
 W_TOLERANCE = 0.02
+SETTLE = 0.005  # current or conductance error at which an own-width iteration stops
+PASSES = 8
+NGSPICE = "ngspice"
 JUNCTION_PARAMETERS = ("ad", "as", "pd", "ps")
 
 DEFAULTS = {"vds": 0.5, "vsb": 0.0}
@@ -36,6 +44,10 @@ class Size:
     l: float
     basis: str
     vgs: float | None = None
+    vds: float | None = None  # 0 for a switch, whose target is a conductance
+    vsb: float | None = None
+    target: float | None = None  # uA, or uS for a switch
+    table_w: float | None = None
 
 
 # TABLES
@@ -181,7 +193,8 @@ def size_device(device, corner=CORNER, tables=TABLES):
         conductance = sum(weight * gds_per_um(table[(0.0, bulk)], vgs)
                           for bulk, weight in _bracket({key[1] for key in table}, vsb, "vsb"))
         width = 1e6 / (float(device["ron_ohm"]) * conductance)
-        return Size(model, round(width, 2), length, f"Ron {device['ron_ohm']:g} ohm", vgs)
+        return Size(model, round(width, 2), length, f"Ron {device['ron_ohm']:g} ohm", vgs,
+                    0.0, vsb, 1e6 / float(device["ron_ohm"]), round(width, 2))
 
     if "id_ua" not in device or "gm_id" not in device:
         raise SizingError("give id_ua and gm_id, ron_ohm and vgs, or w")
@@ -190,7 +203,116 @@ def size_device(device, corner=CORNER, tables=TABLES):
     vgs = _blend(table, vds, vsb, lambda curve: vgs_at_gm_id(curve, target))
     width = float(device["id_ua"]) / math.exp(log_current)
     return Size(model, round(width, 2), length,
-                f"gm/ID {target:g} at {device['id_ua']:g} uA", vgs)
+                f"gm/ID {target:g} at {device['id_ua']:g} uA", vgs,
+                vds, vsb, float(device["id_ua"]), round(width, 2))
+
+
+# OWN WIDTH
+# The kit bins its models in W, so a device far from 10 um misses the tables' density. Each
+# width is scaled by target over simulated, at the table's VGS, VDS and VSB, until they agree.
+
+_own = {}  # (corner, size from the tables) -> size at its own width
+
+
+def _deck(sizes, widths, process, temperature):
+    lines = [f"* sizes at their own width, {process} at {temperature} C",
+             f".lib {sweep.pdk_root()}/sky130A/libs.tech/combined/sky130.lib.spice {process}",
+             f".temp {temperature}",
+             ".options num_threads=1"]
+    for index, (size, width) in enumerate(zip(sizes, widths), 1):
+        sign = -1 if size.model.startswith("pfet") else 1
+        area, perimeter = sweep._ad(width)
+        lines += [f"Vg{index} g{index} 0 {sign * size.vgs:.6g}",
+                  f"Vb{index} b{index} 0 {-sign * size.vsb:.6g}"]
+        # A switch is measured at +-DELTA about VDS = 0, as the table's VDS = 0 rows were
+        drains = (sweep.DELTA, -sweep.DELTA) if size.vds == 0 else (size.vds,)
+        for branch, drain in enumerate(drains):
+            node = f"d{index}_{branch}"
+            lines += [f"XM{index}_{branch} {node} g{index} 0 b{index} {KIT_PREFIX}{size.model} "
+                      f"w={width:.4f} l={size.l:g} ad={area:.5g} as={area:.5g} "
+                      f"pd={perimeter:.5g} ps={perimeter:.5g}",
+                      f"Vd{index}_{branch} {node} 0 {sign * drain:.6g}"]
+    lines += [".control", "op", "write own.raw", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _tail(text, count=15):
+    return "\n".join(text.rstrip().splitlines()[-count:])
+
+
+def _measured(plot, index, size):
+    sign = -1 if size.model.startswith("pfet") else 1
+
+    def current(branch):
+        return -sign * float(sweep._wave(plot, f"i(vd{index}_{branch})")[0]) * 1e6
+
+    if size.vds == 0:
+        return (current(0) - current(1)) / (2 * sweep.DELTA)
+    return current(0)
+
+
+def _simulate(sizes, widths, corner):
+    """Drain current in uA, or channel conductance in uS for a switch, of each size at its width."""
+    if shutil.which(NGSPICE) is None:
+        raise SizingError(f"{NGSPICE} is not on PATH, and every sized width needs it")
+    try:
+        process, temperature = sweep.corners()[corner]
+        deck = _deck(sizes, widths, process, temperature)
+    except (KeyError, RuntimeError) as error:
+        raise SizingError(f"no own-width deck at corner {corner}: {error}") from error
+
+    # One deck takes every pending device, because the kit's .lib costs seconds a start
+    with tempfile.TemporaryDirectory(prefix="own_width_") as folder:
+        work = Path(folder)
+        (work / "own.sp").write_text(deck)
+        result = subprocess.run([NGSPICE, "-b", "own.sp"], cwd=work, capture_output=True,
+                                text=True)
+        log = result.stdout + result.stderr
+        if result.returncode != 0 or not (work / "own.raw").is_file():
+            raise SizingError(f"ngspice failed on the own-width deck "
+                              f"(exit {result.returncode}):\n{_tail(log)}")
+        try:
+            plot = RawRead(work / "own.raw", traces_to_read="*", dialect="ngspice",
+                           verbose=False).plots[0]
+            values = [_measured(plot, index, size) for index, size in enumerate(sizes, 1)]
+        except (RuntimeError, IndexError, ValueError) as error:
+            raise SizingError(f"unreadable own-width results: {error}\n{_tail(log)}") from error
+
+    for size, width, value in zip(sizes, widths, values):
+        if not math.isfinite(value) or value <= 0:
+            quantity = "conductance" if size.vds == 0 else "current"
+            raise SizingError(f"{size.model} w={width:.2f} l={size.l:g} at VGS {size.vgs:.3f} V "
+                              f"gives {value:g}, not a positive {quantity}\n{_tail(log)}")
+    return values
+
+
+def at_own_width(sizes, corner=CORNER):
+    pending = sorted({size for size in sizes if size.target is not None
+                      and (corner, size) not in _own}, key=repr)
+    widths = [size.w for size in pending]
+    history = [[] for _ in pending]
+    active = list(range(len(pending)))
+    for _ in range(PASSES):
+        if not active:
+            break
+        measured = _simulate([pending[i] for i in active], [widths[i] for i in active], corner)
+        still = []
+        for i, value in zip(active, measured):
+            history[i].append(f"{widths[i]:.2f} um {value / pending[i].target - 1:+.1%}")
+            # The step into SETTLE is taken as well, which leaves a width well inside it
+            widths[i] *= pending[i].target / value
+            if abs(value / pending[i].target - 1) > SETTLE:
+                still.append(i)
+        active = still
+    if active:
+        stuck = "; ".join(f"{pending[i].model} l={pending[i].l:g} {pending[i].basis}: "
+                          f"{', '.join(history[i])}" for i in active)
+        raise SizingError(f"no width within {SETTLE:.1%} of its target after {PASSES} passes "
+                          f"(a bin edge?): {stuck}")
+
+    for size, width in zip(pending, widths):
+        _own[(corner, size)] = replace(size, w=round(width, 2))
+    return [_own.get((corner, size), size) for size in sizes]
 
 
 def read_cell(cell, folder=SIZING):
@@ -206,7 +328,7 @@ def read_cell(cell, folder=SIZING):
     return path, devices
 
 
-def expected_sizes(cell, folder=SIZING, tables=TABLES, corner=CORNER):
+def table_sizes(cell, folder=SIZING, tables=TABLES, corner=CORNER):
     path, devices = read_cell(cell, folder)
     sizes = {}
     for number, device in enumerate(devices, 1):
@@ -219,6 +341,23 @@ def expected_sizes(cell, folder=SIZING, tables=TABLES, corner=CORNER):
                 raise SizingError(f"{path}: {name} is listed twice")
             sizes[name.lower()] = size
     return sizes
+
+
+def expected_sizes(cell, folder=SIZING, tables=TABLES, corner=CORNER, own_width=True):
+    sizes = table_sizes(cell, folder, tables, corner)
+    if not own_width:
+        return sizes
+
+    # Every other cell of the folder joins the first deck, so a run starts ngspice once a pass
+    batch = list(sizes.values())
+    for other in CELLS:
+        if other != cell and (Path(folder) / f"{other}.toml").is_file():
+            try:
+                batch += table_sizes(other, folder, tables, corner).values()
+            except SizingError:
+                pass  # reported when that cell is sized itself
+    at_own_width(batch, corner)
+    return {name: _own.get((corner, size), size) for name, size in sizes.items()}
 
 
 # NETLISTS
@@ -268,13 +407,13 @@ def _number(text):
         return None
 
 
-def mismatches(cell, netlist=None, folder=SIZING, tables=TABLES):
+def mismatches(cell, netlist=None, folder=SIZING, tables=TABLES, own_width=True):
     netlist = Path(netlist) if netlist else IP / f"{cell}.sp"
     found = netlist_mos(netlist, cell)
     if not (Path(folder) / f"{cell}.toml").is_file():
         return [] if not found else [f"{cell}: {len(found)} MOS in {netlist.name} "
                                      f"but no sizing/{cell}.toml"]
-    expected = expected_sizes(cell, folder, tables)
+    expected = expected_sizes(cell, folder, tables, own_width=own_width)
     problems = []
     for name in sorted(set(expected) - set(found)):
         problems.append(f"{cell}: {name} is in the toml but not in {netlist.name}")
@@ -308,15 +447,19 @@ def mismatches(cell, netlist=None, folder=SIZING, tables=TABLES):
 
 def _print_sizes(cell, sizes):
     print(cell)
-    print(f"  {'instance':<12} {'model':<14} {'W (um)':>8} {'L (um)':>7} {'VGS (V)':>8}  basis")
+    print(f"  {'instance':<12} {'model':<14} {'W (um)':>8} {'table':>8} {'L (um)':>7} "
+          f"{'VGS (V)':>8}  basis")
     for name, size in sizes.items():
         vgs = f"{size.vgs:.3f}" if size.vgs is not None else ""
-        print(f"  {name:<12} {size.model:<14} {size.w:>8.2f} {size.l:>7.2f} {vgs:>8}  {size.basis}")
+        table = f"{size.table_w:.2f}" if size.table_w is not None else ""
+        print(f"  {name:<12} {size.model:<14} {size.w:>8.2f} {table:>8} {size.l:>7.2f} {vgs:>8}  "
+              f"{size.basis}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sizing.size",
-                                     description="Device widths from the gm/ID tables at tt.")
+                                     description="Device widths from the gm/ID tables at tt, "
+                                                 "each set at its own width in ngspice.")
     parser.add_argument("cells", nargs="*", help="cells (default: every cell with a toml, "
                                                  "or every cell with --check)")
     parser.add_argument("--check", action="store_true",

@@ -132,6 +132,72 @@ def test_sizing_errors(tables, change, message):
         size.size_device(device, tables=tables)
 
 
+# OWN WIDTH
+
+def table_point(model, length, vds, vgs, width):
+    row = table_row(model, length, vds, 0.0, vgs)
+    per_um, ratio = float(row["id_ua_um"]), float(row["gm_us_um"]) / float(row["id_ua_um"])
+    return {"names": ["XM1"], "model": model, "l": length, "vds": vds, "gm_id": ratio,
+            "id_ua": per_um * width, "reason": "table point"}
+
+
+def test_own_width_keeps_10_um_and_widens_a_wide_pfet():
+    # both share one deck; the input pair's bin carries about 5 % under the 10 um density
+    at_10 = size.size_device(table_point("nfet_01v8", 0.5, 0.5, 0.7, 10.0))
+    wide = size.size_device(table_point("pfet_01v8", 0.5, 0.9, 1.1, 48.0))
+    assert at_10.w == pytest.approx(10.0, rel=2e-3)
+    assert wide.w == pytest.approx(48.0, rel=2e-3)
+    kept, grown = size.at_own_width([at_10, wide])
+    assert kept.w == pytest.approx(10.0, rel=5e-3)
+    assert grown.w / wide.w - 1 == pytest.approx(0.05, abs=0.015)
+    assert (grown.table_w, grown.vgs, grown.target) == (wide.w, wide.vgs, wide.target)
+
+
+def test_own_width_of_a_switch():
+    switch = {"names": ["XS1"], "model": "nfet_01v8", "l": 0.15, "ron_ohm": 7000, "vgs": 0.9,
+              "vsb": 0.9, "reason": "narrow switch"}
+    table = size.size_device(switch)
+    own, = size.at_own_width([table])
+    # at about 1 um the kit conducts some 40 % under the 10 um table
+    assert own.w > 1.3 * table.w
+
+
+def test_fixed_widths_need_no_simulation(monkeypatch):
+    monkeypatch.setattr(size, "NGSPICE", "no-such-ngspice")
+    fixed = size.Size("nfet_01v8", 0.42, 0.15, "fixed")
+    assert size.at_own_width([fixed]) == [fixed]
+
+
+def fresh(width=5.0):
+    return size.Size("nfet_01v8", width, 0.35, "gm/ID 10 at 50 uA", 0.75, 0.5, 0.0, 50.0, width)
+
+
+@pytest.fixture
+def uncached(monkeypatch):
+    monkeypatch.setattr(size, "_own", {})
+
+
+def test_missing_ngspice_raises(monkeypatch, uncached):
+    monkeypatch.setattr(size, "NGSPICE", "no-such-ngspice")
+    with pytest.raises(size.SizingError, match="not on PATH"):
+        size.at_own_width([fresh()])
+
+
+def test_failed_simulation_raises(monkeypatch, tmp_path, uncached):
+    failing = tmp_path / "ngspice"
+    failing.write_text("#!/bin/sh\necho 'Error: no such model' >&2\nexit 1\n")
+    failing.chmod(0o755)
+    monkeypatch.setattr(size, "NGSPICE", str(failing))
+    with pytest.raises(size.SizingError, match="ngspice failed(.|\n)*no such model"):
+        size.at_own_width([fresh()])
+
+
+def test_a_width_outside_the_kit_raises(uncached):
+    # no bin of the kit holds 0.1 um
+    with pytest.raises(size.SizingError, match="ngspice failed"):
+        size.at_own_width([fresh(0.1)])
+
+
 # NETLIST COMPARISON
 
 TOML = """
@@ -163,7 +229,7 @@ def check(tables, lines):
     (tables / "unit.toml").write_text(TOML)
     netlist = tables / "unit.sp"
     netlist.write_text(".subckt unit d g s b\n" + "".join(lines) + ".ends unit\n")
-    return size.mismatches("unit", netlist, folder=tables, tables=tables)
+    return size.mismatches("unit", netlist, folder=tables, tables=tables, own_width=False)
 
 
 def test_matching_cell_passes(tables):
