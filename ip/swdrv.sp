@@ -282,12 +282,14 @@ XDP_S3P S3P s3p_b VMPH VMPH sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.4
 XDP_S3N S3P s3p_b VMPL VMPL sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * MIDN SHIFTERS
+* The latch PMOS are 0.3 um long. At 0.15 um a mismatch sample at ss, -40 C and 3.0 V held a
+* latch half-flipped for 80 ns, with P2N still high into the sampling phase.
 XSN_P1IA p1n_ea p1p_b VMNL VMNL sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XSN_P1CA p1n_a VMPH p1n_ea VMNL sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XSN_P1LA p1n_a p1n_b VMNH VMNH sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSN_P1LA p1n_a p1n_b VMNH VMNH sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XSN_P1IB p1n_eb p1p_q VMNL VMNL sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XSN_P1CB p1n_b VMPH p1n_eb VMNL sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XSN_P1LB p1n_b p1n_a VMNH VMNH sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSN_P1LB p1n_b p1n_a VMNH VMNH sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XSN_P1QP p1n_q p1n_b VMNH VMNH sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XSN_P1QN p1n_q p1n_b VMNL VMNL sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XSN_P1RP p1n_r p1n_a VMNH VMNH sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -297,10 +299,10 @@ XDN_P1N P1N p1n_q VMNL VMNL sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 
 XSN_P2IA p2n_ea p2p_b VMNL VMNL sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XSN_P2CA p2n_a VMPH p2n_ea VMNL sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XSN_P2LA p2n_a p2n_b VMNH VMNH sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSN_P2LA p2n_a p2n_b VMNH VMNH sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XSN_P2IB p2n_eb p2p_q VMNL VMNL sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XSN_P2CB p2n_b VMPH p2n_eb VMNL sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XSN_P2LB p2n_b p2n_a VMNH VMNH sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSN_P2LB p2n_b p2n_a VMNH VMNH sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XSN_P2QP p2n_q p2n_b VMNH VMNH sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XSN_P2QN p2n_q p2n_b VMNL VMNL sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XSN_P2RP p2n_r p2n_a VMNH VMNH sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -310,10 +312,10 @@ XDN_P2N P2N p2n_q VMNL VMNL sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.4
 
 XSN_S3IA s3n_ea s3p_b VMNL VMNL sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XSN_S3CA s3n_a VMPH s3n_ea VMNL sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XSN_S3LA s3n_a s3n_b VMNH VMNH sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSN_S3LA s3n_a s3n_b VMNH VMNH sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XSN_S3IB s3n_eb s3p_q VMNL VMNL sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XSN_S3CB s3n_b VMPH s3n_eb VMNL sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XSN_S3LB s3n_b s3n_a VMNH VMNH sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSN_S3LB s3n_b s3n_a VMNH VMNH sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XSN_S3QP s3n_q s3n_b VMNH VMNH sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XSN_S3QN s3n_q s3n_b VMNL VMNL sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XDN_S3P S3N s3n_q VMNH VMNH sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; 0.05 pF
