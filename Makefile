@@ -53,7 +53,7 @@ crossings: $(PY)
 	$(CROSSINGS) build/crossings \
 	  "loop ss_cold_3v6" "loop ff_hot_3v0" "loop ff_hot_rchigh" "loop ss_cold_rclow" \
 	  "gain ss_cold_3v6" "gain ff_hot_3v0" "gain ff_hot_rchigh" "gain ss_cold_rclow" \
-	  "stress ss_cold_3v6" "stress ff_hot_rchigh" "stress ss_cold_rclow vdd=3.6" \
+	  "stress ss_cold_3v6" "stress ff_hot_3v0 vdd=3.0" "stress ff_hot_rchigh" "stress ss_cold_rclow vdd=3.6" \
 	  "mux ss_cold_3v6" "mux ff_hot_3v0" "mux ff_hot_rchigh" "mux ss_cold_rclow" \
 	  "ramp ss_cold_3v6 ramp_us=1" "ramp ff_hot_3v0 ramp_us=1" \
 	  "ramp ff_hot_rchigh ramp_us=1" "ramp ss_cold_rclow ramp_us=1"

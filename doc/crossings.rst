@@ -42,20 +42,25 @@ the crossings too, and it lies outside ``signoff/`` so that CI does not run it.
      - low
      - 1.62 V
 
-``make crossings`` runs the list below, three runs at a time, and leaves each run in
+``make crossings`` runs the list below, several runs at a time, and leaves each run in
 ``build/crossings/``. ``make overrange`` does the same for the overrange case. Each run is
 ``signoff sim benches/crossings/crossings.toml BENCH --corner CROSSING --samples 0`` (with
-``--at vdd=3.6`` for the stress bench at ss_cold_rclow, and ``--at ramp_us=1`` for the ramp
-bench). The blocks under test are the OTA and CMFB (loop), the gain network (gain), the switch
-drivers and the test mux (stress at 3.6 V, mux) and the start-up of the whole stage (ramp).
-The stress bench was not run at ff_hot_3v0, because at 3.6 V that crossing is the ff_hot corner.
+``--at vdd=3.6`` for the stress bench at ss_cold_rclow, ``--at vdd=3.0`` for the stress bench
+at ff_hot_3v0, and ``--at ramp_us=1`` for the ramp bench). The blocks under test are the OTA
+and CMFB (loop), the gain network (gain), the switch drivers and the test mux (stress, mux) and
+the start-up of the whole stage (ramp). The specification asks for no forward well at 3.6 V,
+and the stress bench at 3.0 V goes beyond that, so its result is reported against the same
+checker and listed where it fails.
+
+The start states of the clocked benches are generated at the sign-off corners only
+(doc/design_notes.rst), so a crossing starts Newton from the nearest corner's state. Only the
+loop bench at ff_hot_3v0 then needed ngspice's transient fallback.
 
 Results
 -------
 
-Every figure is from the schematic (every block as transistors, estimated wire loads). The
-runs are those of ``make crossings`` on the working tree of 2026-12-25, with the switch driver
-and test mux as they stood that day. Misses are in bold.
+Every figure is from the schematic with the extracted OTA core (``make crossings`` on commit
+55f809f, the circuit of the CI run named in the README). Misses are in bold.
 
 .. list-table::
    :header-rows: 1
@@ -69,148 +74,162 @@ and test mux as they stood that day. Misses are in bold.
      - loop
      - dm_pm_deg, cm_pm_deg
      - 60 deg, 50 deg
-     - 84.5 deg, 86.9 deg
+     - 84.3 deg, 86.9 deg
    * - ss_cold_3v6
      - gain
      - err_pct
      - +-0.2 %
-     - -0.006 %
+     - -0.005 %
    * - ss_cold_3v6
      - stress, 3.6 V
      - worst_v, fwd_wells
      - 1.8 V, 0
-     - 1.772 V, 0
+     - 1.771 V, 0
    * - ss_cold_3v6
      - mux
      - gain_dev_pct
      - 0.1 %
-     - 0.0086 %
+     - 0.011 %
    * - ss_cold_3v6
      - ramp, 1 us
      - cm_err_mv, vod_err_mv
      - 25 mV, 20 mV
-     - 0.52 mV, 0.053 mV
+     - 5.7 mV, 0.11 mV
    * - ff_hot_3v0
      - loop
      - dm_pm_deg, cm_pm_deg
      - 60 deg, 50 deg
-     - **no value** (the AC operating point has the outputs at a rail)
+     - 85.0 deg, 87.0 deg (transient-fallback operating point)
    * - ff_hot_3v0
      - gain
      - err_pct
      - +-0.2 %
-     - **-92.3 %**
+     - -0.165 %
+   * - ff_hot_3v0
+     - stress, 3.0 V
+     - worst_v, fwd_wells
+     - 1.8 V, 0
+     - 1.755 V, **21**
    * - ff_hot_3v0
      - mux
      - gain_dev_pct
      - 0.1 %
-     - **70.3 %**
+     - **0.299 %**
    * - ff_hot_3v0
      - ramp, 1 us
      - cm_err_mv, vod_err_mv
      - 25 mV, 20 mV
-     - **148 mV**, **453 mV**
+     - 6.7 mV, 0.10 mV
    * - ff_hot_rchigh
      - loop
      - dm_pm_deg, cm_pm_deg
      - 60 deg, 50 deg
-     - 85.7 deg, 87.1 deg
+     - 85.6 deg, 87.0 deg
    * - ff_hot_rchigh
      - gain
      - err_pct
      - +-0.2 %
-     - -0.045 %
+     - -0.032 %
    * - ff_hot_rchigh
      - stress, 3.6 V
      - worst_v, fwd_wells
      - 1.8 V, 0
-     - 1.770 V, **1**; after the fix below 1.768 V, 0
+     - 1.756 V, 0
    * - ff_hot_rchigh
      - mux
      - gain_dev_pct
      - 0.1 %
-     - 0.0079 %
+     - 0.031 %
    * - ff_hot_rchigh
      - ramp, 1 us
      - cm_err_mv, vod_err_mv
      - 25 mV, 20 mV
-     - 1.7 mV, 0.067 mV
+     - 2.2 mV, 0.070 mV
    * - ss_cold_rclow
      - loop
      - dm_pm_deg, cm_pm_deg
      - 60 deg, 50 deg
-     - 81.6 deg, 86.9 deg
+     - 82.0 deg, 86.8 deg
    * - ss_cold_rclow
      - gain
      - err_pct
      - +-0.2 %
-     - -0.033 %
+     - -0.026 %
    * - ss_cold_rclow
      - stress, 3.6 V
      - worst_v, fwd_wells
      - 1.8 V, 0
-     - **1.861 V**, **1**; after the fix below **1.815 V**, **1**
+     - 1.773 V, 0
    * - ss_cold_rclow
      - mux
      - gain_dev_pct
      - 0.1 %
-     - 0.0085 %
+     - 0.0071 %
    * - ss_cold_rclow
      - ramp, 1 us
      - cm_err_mv, vod_err_mv
      - 25 mV, 20 mV
-     - 11.3 mV, 0.25 mV
+     - 11.7 mV, 0.19 mV
 
-The loop bench's operating point agreed with its held amplify phase within 2.2 to 3.1 mV at
-every crossing where it ran (10 mV allowed). The output common mode at the gain bench's
-reading instant was 1.7 to 11.7 mV off VOCM, the most at ss_cold_rclow, where VCMREF sits
-9.3 mV under the balance point of M9.
+The ramp bench misses its stretch rows at every crossing, as it does at the corners (3.45 to
+3.61 V and 101 to 119 junctions for the ramps to 3.6 V). The loop bench's operating point agreed with its held amplify
+phase within 3.3 to 4.2 mV. The output common mode at the gain bench's reading instant was 3.6
+to 12.1 mV off VOCM, the most at ss_cold_rclow, where VCMREF sits 8.2 mV under the balance
+point of M9.
 
-The table was made before the replica bias of VCN1 (below). With that bias we ran gain and
-loop again at three crossings (schematic, same commands): gain error -0.027 % at ss_cold_rclow,
-+0.003 % at ss_cold_3v6 and -0.045 % at ff_hot_rchigh, and phase margins of 81.9, 84.4 and
-85.8 degrees (CMFB 86.9, 86.9 and 87.1 degrees).
+We also ran the stress bench at the own supply of the slow corners, 3.0 V, which no row asks
+for (``signoff sim signoff/bagstack.toml stress --corner C --at vdd=3.0 --samples 0``, same
+commit). Every device stays under 1.8 V (1.745 V at ss_cold, 1.638 V at ss_hot, 1.743 V at tt),
+but 6, 12 and 27 junctions are forward by more than 0.1 V.
 
 Failing cases
 -------------
 
-ff_hot_3v0 (listed). The stage does not amplify with fast devices at 105 C and 3.0 V. We first
-blamed the PMOS cascode ladder, whose fixed drops left M9 and M7' near their saturation
-voltages there. The ladder was reworked (below), and the gain error stayed at -92.2 %. The real
-cause is in the switch driver. The four MIDP test-mux gate nodes (top_r, trp_r, tpp_r, tcp_r)
-are ratioed against a 0.7 uA load, and the low-Vt diode clamps under their cascodes draw more
-than that at fast devices and 105 C. The nodes sit near 1.18 V in place of VMPH, so TON, TCN,
-TPN and TRN are on in normal mode and the output T-switches and clamps pull OUTP and OUTN to
-VCL. With those four clamps left out of one run's netlist as a diagnostic, the gain error was
--0.169 %. A first mend (2 uA loads, standard-Vt clamps) gave -0.175 % at this crossing, but in
-the stress bench at ss_cold and 3.6 V the operating point then came from ngspice's transient
-fallback with the 50 pF test bus charged to 1.99 V, and the bus NMOS reached 1.990 V at the
-gain-check entry. That mend was not kept, and the case stays listed.
+Stress at 3.0 V (ff_hot_3v0 and the slow corners at their own supply, listed). The worst
+junctions are the p-wells of the CMFB's HI-domain NMOS (XHAP, XHBP, XHAN, XHBN) under the
+refresh plates RBP and RBN and under CTRL, forward by up to 0.35 V at ss_cold, and the n-wells
+(VMPH) and p-wells (VMNL) of the output-side switches under OUTP, OUTN and the Cf plates, forward
+by 0.10 to 0.13 V. Both windows scale with VDDA. VHIL is 38/72 of VDDA, only 20 mV under
+VCMREF at 3.0 V, so RBP goes under it whenever it floats for the 2 ns between the MIDN and HI
+refresh switches, and CTRL whenever the output common mode dips in a test step. The MID window
+is +-0.458 V at 3.0 V against +-0.5 V of output. Moving VMNL to 24/72 and VMPH to 48/72 (same
+spans) left 2 junctions at ff_hot_3v0, but took 42 mV of gate drive from S1, which gave -0.166 %
+gain error at ss_cold and 1.996 V with 22 junctions in the stress bench at ss_cold and 3.6 V, so
+it was not kept. A 1 pF capacitor from each refresh plate RBP and RBN to VDDA removed the RBP
+junctions, but CTRL still went 0.27 V under VHIL, ss_cold at 3.0 V then had 10 junctions
+against 6, and the output common mode at the gain bench's reading instant moved 32 mV off VOCM,
+so it was not kept either. A window that holds at both ends of the supply needs an offset that
+follows neither VDDA nor the resistors (design review, switch-driver domain scheme).
 
-ff_hot_rchigh (mended). The S2 NMOS p-wells sat on VMPL (0.71 V there). In the read phase of
-the gain check the bus pulled the output common mode down by 0.3 V, the summing nodes followed
-it to 0.58 V, and the well junction of XS2NN was forward by 0.13 V. The S2 NMOS now sits on the
-substrate, which no summing-node excursion reaches.
+ff_hot_3v0, mux (listed, 0.299 %). The test-mux clamps of the switch driver made the
+stage fail outright there (gain error -92 %, mux 70 %). Their cascodes now sit on VLO without
+clamps (doc/design_notes.rst), and the gain error is -0.165 %. The mux reading is still 0.30 %
+off, of which 0.24 % is already in the held output before the bus: with HOLD alone and no test
+mode the held output moves by 0.006 %. The loss appears at the hold entry, when the T-switches
+connect the outputs to the precharged 50 pF bus, the output common mode dips by 0.25 V and the
+outputs settle back 2.5 mV short with the 10 Mohm tester on the bus. At +full scale the output
+cascode M7 sits at 0.210 V against a saturation voltage of 0.206 V there. Three attempts: the
+test-mux cascodes on VLO (70 % to 0.30 %), the wider MID window above (0.298 %), and 3 kohm less
+in the PMOS ladder to give M7 60 mV more (0.295 %, with 1.814 V in the stress bench at
+ss_cold_rclow, not kept).
 
-ss_cold_rclow at 3.6 V (partly mended). The cascodes of the bias readout copy (XMPC4) and of
-the switch-driver current IBSP (XMPC3) held 1.86 V, because the resistors under them set their
-drain voltages and are 25 % low there. XRD1 is now 12 kohm and XRS 100 kohm, which gives 1.66 V
-and 1.71 V at this crossing and leaves at least 0.6 V across them with high resistors at
-3.0 V (ramp bench, ss_cold). The mirror cascodes M3a' and M4a' reached 1.815 V and the folding
-cascode M6 1.802 V at the first amplify edges. VCN1 now comes from a replica of M3a' over a
-long NMOS in triode, whose drop follows the saturation voltage of M3a over process and
-temperature, and the PMOS ladder moves 40 mV from M9 to M7'. With that bias the same run gives
-1.750, 1.751 and 1.767 V, and every stack device is at least 111 mV out of triode at the eight
-corners and crossings (gate bias only, operating point). Two overruns remain and are listed.
-The bias readout NMOS of the test mux (XTRN) is forward by 0.161 V at 5.1 us, in the test-mode
-release. The bus NMOS of the test mux reach 1.983 V in the run with the new bias, whose
-operating point came from the transient fallback with the bus charged to 1.97 V.
+Earlier failing cases, now mended:
+
+- ff_hot_3v0, gain (-92 %): the test-mux cascodes on VLO, above.
+- ss_cold_rclow at 3.6 V: the bias readout NMOS XTRN was forward by 0.164 V, because VRD is an
+  absolute I R against a window of VDDA fractions. The readout is now 50 uA into 33 kohm. The
+  bus NMOS reached 1.98 V only in runs whose operating point came from the transient fallback
+  with the bus charged, which the start states removed. The cascode overruns there were mended
+  earlier by the replica bias of VCN1.
+- ff_hot_rchigh: the S2 NMOS p-wells sat on VMPL and went forward by 0.13 V in the read phase
+  of the gain check. The S2 NMOS now sits on the substrate.
 
 Overrange
 ---------
 
 ``make overrange`` runs the stage in normal mode at 1.2 times full scale (+-0.3 V differential
-input, benches/crossings/overrange.sp) for 3 us, and the stress checker over the whole run.
+input, benches/crossings/overrange.sp) for 3 us, and the stress checker over the whole run
+(same commit).
 
 .. list-table::
    :header-rows: 1
@@ -222,19 +241,18 @@ input, benches/crossings/overrange.sp) for 3 us, and the stress checker over the
      - Forward junctions
    * - tt, 3.3 V
      - 2.400 V
-     - +611 mV, -593 mV
-     - 1.746 V
-     - 18
-   * - ff_hot, 3.6 V
-     - 2.393 V
-     - +612 mV, -590 mV
-     - 1.814 V
+     - +613 mV, -592 mV
+     - 1.744 V
      - 17
+   * - ff_hot, 3.6 V
+     - 2.395 V
+     - +611 mV, -593 mV
+     - 1.758 V
+     - 8
 
-The gain holds at 1.2 times full scale. The outputs go 0.06 V beyond the MID window of
-VMID +- 0.55 V, and at the output peaks the n-wells (VMPH) of S4 and S6 at the Cf bottom plates
-and of the output-side CMFB refresh switches are forward by up to 0.16 V, as design review R12
-foresaw for outputs beyond 1.1 times full scale. The worst device is a LO-domain gate of the
-switch driver at tt (1.746 V, XLC_HBP) and the folding cascode M6 at ff_hot (1.814 V |VDS| at
-the first amplify edge, with its output at the top of the swing). The overrange case is
-outside the stress rows, and it is listed. It was run before the bias change above.
+The gain holds at 1.2 times full scale. The outputs go beyond the MID window, and at the output
+peaks the n-wells (VMPH) of S4 and S6 at the Cf plates are forward by up to 0.16 V at tt and
+0.14 V at ff_hot, as design review R12 foresaw for outputs beyond 1.1 times full scale. The
+worst device is a LO-domain gate of the switch driver (XLC_HBP). The folding cascode M6 no
+longer overruns (it read 1.814 V before the replica bias of VCN1). The overrange case is a
+listed run of design review R12, outside the stress rows.

@@ -267,16 +267,90 @@ reads 1.768 V.
 Test-mux gates on at fast devices, 105 C and 3.0 V
 --------------------------------------------------
 At ff, 105 C and 3.0 V the gain error was -92 %. The low-Vt diode clamps under the cascodes of
-the four MIDP test-mux gate nodes draw more than their 0.7 uA ratioed load there, so the nodes
-fall to about 1.18 V and every T-switch and clamp is on in normal mode. Stronger 2 uA loads with
-standard-Vt clamps gave -0.175 % at that crossing, but the stress bench at ss_cold and 3.6 V
-then took its operating point from ngspice's transient fallback with the test bus charged to
-1.99 V, and the bus NMOS reached 1.990 V. The change was taken back, and the case is listed
-until the driver's operating point is defined (design review V7).
+the four MIDP test-mux gate nodes draw more than their ratioed load there (the l = 12 load gives
+only about 0.36 uA at 3.0 V), so the nodes fall to about 1.2 V and every T-switch and clamp is on
+in normal mode. Stronger 2 uA loads with standard-Vt clamps gave -0.175 % at that crossing, and
+two standard-Vt diodes in series gave -0.167 %, but the node between the diodes drifted 0.22 V
+under VMPL at ss_cold with the gate on (two forward junctions at 3.6 V). The four cascodes now
+take their gate from VLO instead of VDDL, and the clamps are gone. From VLO the node under each
+cascode stays within 1.65 V of the input gate at ff_hot and 3.6 V (1.649 V in a development run
+of the stress bench), and the crossing gives -0.165 % (``make crossings`` on commit 55f809f, see
+doc/crossings.rst).
+
+TON under VMNL after the hold
+----------------------------
+Without the clamp current the ratioed node rises faster, and TON fell 0.109 V under VMNL at
+5038 ns in the stress bench at ff_hot and 3.6 V, when the outputs move again under the gates of
+the 10 um T-switches after HOLD is released. TON now has 80 fF of MIM to VSSA instead of 20 fF,
+and the stress bench at ff_hot gives no forward junction (1.759 V worst device in the CI run named in
+the README).
+
+MIDN latch held half-flipped
+----------------------------
+In a clean-clone CI run one psrr mismatch sample at ss, -40 C and 3.0 V read 52.7 dB against
+at least 76 dB for the other 31. One sampling phase carried a 4.6 mV output error: P2N fell
+80 ns late, so S6 and the amplify-side CMFB switches stayed closed into the sampling phase. The
+MIDN P2 latch had stalled with p2n_b at 1.6 V, its cascoded low-Vt input (two 3 um devices with
+0.8 to 0.9 V of drive) unable to overpower the 0.84/0.15 um latch PMOS with 1.4 V of drive in
+that sample. The MIDN latch PMOS are now 0.3 um long. Three candidates each gave 83 to 84 dB on
+that sample: PMOS of 0.42/0.25 um, PMOS of 0.84/0.3 um, and inputs of 6 um. The 0.3 um PMOS
+gave the fastest edges on the swdrv block bench (1.67 ns at tt against 1.84 ns before, and a
+non-overlap of 1.24 ns at ss, -40 C and 3.0 V against 1.00 ns), and in the CI run that followed
+every psrr sample gave at least 76.3 dB.
+
+Bias mirrors across model width bins
+------------------------------------
+The 10 uA sinks of the bias block were 1.55 um devices mirrored from 3.1 um ones, which sit in
+another width bin of the kit's model, and IBSN read 9.55 uA at tt. A series pair of 3.1 um
+units carries only 9.0 uA. Every NMOS mirror device is now a 3.1 um unit of 10 uA, and IBSN reads
+10.1 uA (stage operating point at tt, 3.3 V, taken before the own-width sizing below, which
+left these units as they are). The PMOS copies are sized at their own width (see
+below).
+
+Sizing tables swept at one width
+--------------------------------
+The gm/ID tables are swept at W = 10 um, and a device far from that width sits in another model
+bin. At the table's bias a 46.47 um pfet_01v8 carried 5.0 % less than its target, a 101 um one
+4.5 % less, and switches near 1 um had up to 44 % more resistance than their table. The sizing
+flow now keeps the tables for the gm/ID search and then sets each width by a one-point ngspice
+operating point at the device's own width, repeated until every device is within 0.5 % of its
+target current (or its switch conductance). The input quad went from 46.47 to 48.94 um (the
+drawn core from 931.68 to 948.33 um2), the tail cascode from 101.34 to 106.16 um, the CMFB
+refresh switches from 1.04 and 1.05 um to 1.52 and 1.25 um, and the bias PMOS from 5.76 and
+2.88 um to 5.43 and 2.53 um.
+
+Bias readout against the MID window
+-----------------------------------
+VRD is an absolute I R, while the readout switch XTRN sits in the MID window, whose rails are
+fractions of VDDA. With low resistors at -40 C and 3.6 V VRD sat at 1.107 V against VMNL at
+1.24 V, and the p-well of XTRN was forward by 0.164 V. The readout copy is now 50 uA into
+33 kohm, which keeps VRD about 0.1 V inside the window from low resistors at -40 C and 3.6 V to
+high resistors at 105 C and 3.0 V. In the bias readout MB now has its own clamp to VCL (XCL2R,
+gate on TRN), so ATB1 no longer drifts by 40 mV over the step.
+
+Switch-driver current and edges
+-------------------------------
+The driver draws 330 uA static at tt and 3.3 V, against the plan's 100 uA, and its slowest edge
+takes 1.67 ns against 1 ns (P1P falling, swdrv block bench of the final driver). At ss, -40 C and
+3.0 V its edges take up to 2.49 ns and the non-overlap is 1.24 ns against 1.5 ns (the same
+bench at that corner). The static current is the 128 uA VMPL pull-down with its follower, the
+45 uA of the VCL bus buffer, the class-A rails (about 100 uA) and the 37 uA divider string.
+Three attempts, each on the block bench at tt with the driver as it stood before the MIDN latch
+change (baseline 330 uA and 1.84 ns):
+
+- The VMPL pull-down at 32 uA gave 233 uA, but VMPL sat 64 mV high, because its follower ran at
+  a lower density than its replica, and the slowest edge took 2.2 ns.
+- The same with the follower scaled to 32 uA gave 232 uA and 1.84 ns, with VMPL 27 mV high.
+- Twice the MIDP output pull-downs gave 1.85 ns, because the edge is set by the weak latch PMOS
+  that charges the driver's input, not by the output stage.
+
+None of them reaches either budget, and the second moves a rail off its tap, so the driver is
+kept as it was. Power at tt is within the specification's row, and settling meets its row with
+the edges as they are. Both budgets stay listed (swdrv_budgets).
 
 Operating points from ngspice's transient fallback
 --------------------------------------------------
-In the CI run of the stage before this fix, 35 of 110 sign-off runs took their operating point
+In the clean-clone CI run of commit 4f6579e, 35 of 110 sign-off runs took their operating point
 from ngspice's transient fallback. Plain Newton from ngspice's cold guess needs 117 iterations
 at ss 105 C (limit 100) and never converges on most failing runs, and the gmin and source
 stepping that follow both fail. The cause is in the switch driver. Under the stepping
@@ -284,8 +358,9 @@ conductance (1e-7 S on every node) the class-A domain rails give way, VMNH falls
 when the conductance is stepped down the shifter latches have to resolve again, a fold at which
 gmin stepping stops (mux bench at tt). With the seven rails replaced by ideal sources, gmin or
 source stepping completed on each of the three runs tried. Node sets that were only close, with
-rail fractions for the latches and rounded bias levels, left 2 of 35 runs falling back and made
-another fail, because the Newton path is sensitive to a few tens of millivolts in the start.
+rail fractions for the latches and rounded bias levels, still left two or three of those 35 runs
+falling back (one more as soon as the test bus was set to 0 V), because the Newton path is
+sensitive to a few tens of millivolts in the start.
 The fallback also chose states the DC solution does not have: the 50 pF test bus stood at 1.0
 to 1.6 V after it, against 0 to 27 mV in the true operating point.
 
@@ -294,8 +369,9 @@ sign-off state. ``benches/include/start_state.py`` runs a bench at each corner a
 supply and at 3.6 V, and writes the initial transient solution as node sets keyed on the
 temperature, VDDL and VDDA (``make start-state``, two passes, so the second pass starts from the
 first and records plain operating points). Each deck sets ``start_temp`` from ``$temp`` with
-``alterparam`` and ``reset``, because ngspice gives ``.param`` no access to the temperature; the
+``alterparam`` and ``reset``, because ngspice gives ``.param`` no access to the temperature. The
 reset draws the same mismatch sample again. Every one of the 90 stage-bench runs of that CI run
 (all corners, supplies and mismatch samples) then converged by plain Newton in 7 to 10
-iterations (operating point only, from the CI decks). The node sets must be regenerated after a
-circuit change. A stale set shows as signoff's fallback note.
+iterations (operating point only, from the CI decks), and the clean-clone CI run of commit
+55f809f has no fallback note in any bench. The node sets must be regenerated after a circuit
+change. A stale set shows as signoff's fallback note.

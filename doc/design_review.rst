@@ -26,13 +26,13 @@ Serious findings
      - Bus side is a PMOS with its n-well at VMID + 0.55 V (gate VMID - 1.15 V on, VMID - 0.55 V
        off) beside an NMOS whose deep-n-well p-well is at 0 V while off. Middle nodes clamp to
        VMID - 0.55 V.
-     - stress bench (stress_v, stress_wells): 1.760 to 1.774 V at the four corners and 0 junctions at the four corners at 3.6 V. The idle bus sits 27 mV above 0 V at ff and 105 C (tmux block bench), since TBP is off at VCL
+     - stress bench (stress_v, stress_wells): 1.740 to 1.767 V at the four corners and 0 junctions at the four corners at 3.6 V. The idle bus sits 27 mV above 0 V at ff and 105 C (tmux block bench), since TBP is off at VCL
    * - R2
      - Closing the mux onto 50 pF at 0 V pulls OUTP far below the MID window.
      - serious
      - The bus is precharged to the clamp level, then to VDDA/2 (PRE), before the output side
        closes. The switch drivers decode the order from TM, PRE and HOLD.
-     - stress bench, mux bench (gain_dev_pct): mux_gain 0.010 to 0.050 %. The bus charge now comes from the driver's own VCL and VPB buffers (design review V5 and V13 below)
+     - stress bench, mux bench (gain_dev_pct): mux_gain 0.0005 to 0.023 %. The bus charge now comes from the driver's own VCL and VPB buffers (design review V5 and V13 below)
    * - R3
      - CMFB refresh switches on the control side sit near VDDA - 1 V, above the MID window.
      - serious
@@ -101,7 +101,7 @@ Minor findings
      - Outputs beyond 1.1 times full scale leave the MID window.
      - minor
      - Overrange to 1.2 times full scale is a listed run outside CI.
-     - run once outside CI (make overrange, doc/crossings.rst): the gain holds (2.400 V step at tt), the S4, S6 and CMFB wells are forward by up to 0.16 V and M6 reaches 1.814 V at ff_hot. Listed
+     - run once outside CI (make overrange, doc/crossings.rst): the gain holds (2.400 V step at tt), the S4 and S6 wells at the Cf plates are forward by up to 0.16 V, and no device exceeds 1.758 V. Listed
    * - R13
      - At 3.6 V, M5 and M7 sit at 1.65 to 1.75 V.
      - minor
@@ -112,7 +112,7 @@ Minor findings
      - 110 transients fit 30 minutes only below 15 CPU seconds per simulated microsecond.
      - minor
      - Benches stay under 10 us except the 10 us ramp, at a 2 ns print step.
-     - CI log: the clean-clone CI run took 2033 s of wall time and 139 CPU minutes on 8 cores, with a second copy of the run beside it for its first 27 minutes. The stage bench costs 57 CPU seconds for 4.2 us at tt (13.7 s per simulated microsecond), up from 17.4 s with the earlier driver
+     - CI log: the clean-clone CI run of commit 55f809f took 802 s of wall time and 82 CPU minutes on 8 cores. The stage bench costs 25 CPU seconds for 4.2 us at tt (5.9 s per simulated microsecond, run alone) (the earlier measurement, with the driver before this review, gave 57 s)
 
 Second reading
 --------------
@@ -169,14 +169,14 @@ the README, unless a block bench or the crossings run is named.
      - The device is gone. Every rail is a tap of one res_high_po string across VDDA, and
        series poly resistors or cascodes on divider taps take the voltage a mirror device
        would see beyond 1.7 V.
-     - stress bench at 3.6 V (stress_v): 1.760 to 1.774 V at the four corners
+     - stress bench at 3.6 V (stress_v): 1.740 to 1.767 V at the four corners
    * - V2
      - 115 devices over 1.8 V in normal operation at tt and 3.6 V, from LO gates and shifter
        stacks ringing past their rails at the clock edges.
      - serious
      - The LO logic runs from VLO = 0.9 VDDL, every pin reaches it through the same 0.9
        divider, the S2 delay is an RC, and every node between series devices has 20 fF of MIM.
-     - stress bench at 3.6 V (stress_v): 1.760 to 1.774 V at the four corners
+     - stress bench at 3.6 V (stress_v): 1.740 to 1.767 V at the four corners
    * - V3
      - S2 PMOS n-wells on VICM forward by 0.31 V when the summing nodes are kicked, S2 NMOS
        p-well on VMPL forward by 0.24 V at the first edge.
@@ -195,8 +195,8 @@ the README, unless a block bench or the crossings run is named.
      - serious
      - Two bus buffers of the driver, VCL for the clamp-level steps and VPB for the precharge,
        carry all bus charge. No domain rail does.
-     - stress bench, gain-check step (stress_v, stress_wells): 1.760 to 1.774 V at the four corners, 0 junctions at the four corners; mux bench
-       (mux_gain): mux_gain 0.010 to 0.050 %
+     - stress bench, gain-check step (stress_v, stress_wells): 1.740 to 1.767 V at the four corners, 0 junctions at the four corners; mux bench
+       (mux_gain): mux_gain 0.0005 to 0.023 %
    * - V6
      - Domain spans followed the poly-resistor corner, up to 1.98 V.
      - serious
@@ -209,13 +209,14 @@ the README, unless a block bench or the crossings run is named.
      - 22 of 110 sign-off runs reached their operating point only through the transient
        fallback, and two mismatch runs gave no value.
      - serious
-     - Not fixed. Every plate now has a DC path at time zero (V4), the loop bench starts its AC
-       operating point from the held transient, and the rail node sets follow the divider. The
-       switch driver alone still needs up to 741 Newton iterations at ss, -40 C and 3.6 V,
-       most of them in the chained MIDP, MIDN and HI shifters.
-     - signoff notes the transient fallback for stage, gain, loop, psrr, stress and mux in the
-       CI run; every mismatch sample now gives a value (40 of 40 and 32 of 32). Listed as
-       open (operating_point)
+     - Newton from ngspice's cold guess wandered, and gmin stepping failed where the driver's
+       class-A rails gave way under the stepping conductance. Every clocked bench and the loop
+       bench now start Newton from their own solution at the nearest sign-off state, generated
+       by benches/include/start_state.py and keyed on temperature and supplies. The fallback
+       had left the test bus charged to 1.0 to 1.6 V, which the DC solution does not have.
+     - CI run of commit 55f809f: no fallback note in any bench, every mismatch sample gives a
+       value (40 of 40 and 32 of 32); the 90 stage-bench operating points of the previous CI
+       run converge in 7 to 10 Newton iterations
    * - V8
      - Output common mode 26 to 37 mV off 5 us after a supply ramp, 5 to 10 mV in steady
        operation.
@@ -223,7 +224,7 @@ the README, unless a block bench or the crossings run is named.
      - Cr is Cc/2 (the start-up error falls to 0.72 a clock), and VCMREF comes from VBP through
        25 kohm with 4 pF to VDDA. Of the steady error, 2.3 to 5.2 mV is VCMREF under the M9
        balance point (gain bench, balance_mv), the rest refresh charge injection.
-     - ramp bench (startup_cm): 1.5 to 7.8 mV at the four corners for both ramps (was up to 36.9 mV)
+     - ramp bench (startup_cm): 1.6 to 9.2 mV at the four corners for both ramps (was up to 36.9 mV)
    * - V9
      - The README placed deep-n-well p-wells in the OTA, whose NMOS bodies are all on VSSA.
      - minor
@@ -240,14 +241,43 @@ the README, unless a block bench or the crossings run is named.
      - minor
      - A second OTA with its own bias loads the network side of both breaks for the AC runs,
        its outputs copying the real ones. Crossover moved from 29.1 to 26.4 MHz at tt.
-     - loop bench (phase_margin, cmfb_margin): 81.7 to 84.9 deg and 86.9 to 87.0 deg; op_err_mv 1.8 to 3.5 mV
+     - loop bench (phase_margin, cmfb_margin): 81.8 to 84.7 deg and 86.9 to 87.0 deg; op_err_mv 2.9 to 4.9 mV
    * - V12
      - The outputs reset in the sampling phase, so the settling row sees a 1 V move a side.
      - minor
      - Stated beside the settling figure in the README, with the held reverse step.
-     - stage bench (settling): 0 to 0.050 mV at the four corners
+     - stage bench (settling): 0.001 to 0.036 mV at the four corners
    * - V13
      - The bus precharge drew its charge from the VOCM pin, which sagged from 1.80 V to 1.37 V.
      - serious
      - The bus is precharged from the driver's own VPB buffer. VOCM only feeds S4 and the CMFB.
-     - stress and mux benches (stress_wells, mux_gain): 0 junctions at the four corners, mux_gain 0.010 to 0.050 %
+     - stress and mux benches (stress_wells, mux_gain): 0 junctions at the four corners, mux_gain 0.0005 to 0.023 %
+
+Switch-driver domain scheme
+---------------------------
+
+The first driver offset each domain rail from VMID by a fixed current through res_high_po, so
+the spans followed the resistor corner (V6). Every rail is now a tap of one res_high_po string
+across VDDA, buffered by a follower whose replica runs at the same current density, and two
+further buffers (VCL, VPB) carry the bus charge. The spans are ratios of like resistors, and no
+span exceeds 1.7 V at 3.6 V.
+
+The price is that every window scales with VDDA. We reviewed the scheme against the runs of
+this issue:
+
+- The MID window is VMID +- 11/72 VDDA, which is +-0.458 V at 3.0 V against +-0.5 V of output
+  at full scale. The stress bench at 3.0 V (outside the specification's 3.6 V condition) finds
+  output-side and Cf-plate junctions forward by 0.104 V at ss_hot and the CMFB control-side
+  junction by 0.137 V, when the refresh plate RBP floats for 2 ns between the MIDN and HI
+  refresh switches. A window that holds at both ends needs an offset that follows neither the
+  supply nor the resistors, which the stage has no reference for. A ratio tap cannot give it:
+  +-0.55 V at 3.0 V and a 1.7 V span at 3.6 V need opposite fractions.
+- At 1.2 times full scale the outputs leave the MID window, as design review R12 foresaw
+  (doc/crossings.rst).
+- The driver draws 330 uA static against the plan's 100 uA, its slowest edge takes 1.67 ns at
+  tt against 1 ns, and its non-overlap at ss, -40 C and 3.0 V is 1.24 ns against 1.5 ns (swdrv
+  block bench). The specification's power row holds with it, and the settling row holds with
+  these edges. Three attempts at the current and the edges are in doc/design_notes.rst. The
+  budgets stay listed (swdrv_budgets).
+- The operating point of the whole stage is found by Newton only from a start state (design
+  review V7, doc/design_notes.rst), because the class-A rails give way under gmin stepping.

@@ -81,7 +81,7 @@ XT vdda vssa outp outn vrd atb0 atb1
 
 * SETTLED READOUT
 * A second copy held in the readout state gives the settled value of ATB0 from its operating point.
-* Its ATB1 returns to VMID, because MB has no clamp in this state and would sink below its p-well.
+* Its ATB1 sits at VCL, where the clamp of MB holds it in this state.
 VFNH fnh 0 {vmnh}
 VFNL fnl 0 {vmnl}
 VFPH fph 0 {vmph}
