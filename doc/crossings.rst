@@ -198,8 +198,11 @@ gain error at ss_cold and 1.996 V with 22 junctions in the stress bench at ss_co
 it was not kept. A 1 pF capacitor from each refresh plate RBP and RBN to VDDA removed the RBP
 junctions, but CTRL still went 0.27 V under VHIL, ss_cold at 3.0 V then had 10 junctions
 against 6, and the output common mode at the gain bench's reading instant moved 32 mV off VOCM,
-so it was not kept either. A window that holds at both ends of the supply needs an offset that
-follows neither VDDA nor the resistors (design review, switch-driver domain scheme).
+so it was not kept either. VHIL one unit lower on the string (37/72, a HI span of 1.75 V at
+3.6 V) left the same 6 and 27 junctions at ss_cold and tt at 3.0 V, RBP still 0.33 V under VHIL
+at ss_cold, and took the worst device of the stress bench at 3.6 V to 1.798 V at ff_hot, so it
+was not kept. A window that holds at both ends of the supply needs an offset that follows
+neither VDDA nor the resistors (design review, switch-driver domain scheme).
 
 ff_hot_3v0, mux (listed, 0.299 %). The test-mux clamps of the switch driver made the
 stage fail outright there (gain error -92 %, mux 70 %). Their cascodes now sit on VLO without

@@ -267,11 +267,16 @@ this issue:
 
 - The MID window is VMID +- 11/72 VDDA, which is +-0.458 V at 3.0 V against +-0.5 V of output
   at full scale. The stress bench at 3.0 V (outside the specification's 3.6 V condition) finds
-  output-side and Cf-plate junctions forward by 0.104 V at ss_hot and the CMFB control-side
-  junction by 0.137 V, when the refresh plate RBP floats for 2 ns between the MIDN and HI
-  refresh switches. A window that holds at both ends needs an offset that follows neither the
-  supply nor the resistors, which the stage has no reference for. A ratio tap cannot give it:
-  +-0.55 V at 3.0 V and a 1.7 V span at 3.6 V need opposite fractions.
+  output-side and Cf-plate junctions forward by up to 0.13 V, and the CMFB control-side
+  junctions under RBP and CTRL by up to 0.35 V at ss_cold. RBP goes under VHIL when it floats for
+  2 ns between the MIDN and HI refresh switches, and CTRL when the output common mode dips in a
+  test step (doc/crossings.rst, runs of commit 55f809f). At 3.0 V VHIL sits 20 mV under
+  VCMREF, and the MID window lies 42 mV inside the full-scale output. A window that holds at
+  both ends needs an offset that follows neither the supply nor the resistors, which the stage
+  has no reference for. A ratio tap cannot give it:
+  +-0.55 V at 3.0 V and a 1.7 V span at 3.6 V need opposite fractions. Three attempts (a wider
+  MID window, capacitors on the refresh plates, VHIL one unit lower) are in doc/crossings.rst,
+  and the case is listed (wells_at_3v0).
 - At 1.2 times full scale the outputs leave the MID window, as design review R12 foresaw
   (doc/crossings.rst).
 - The driver draws 330 uA static against the plan's 100 uA, its slowest edge takes 1.67 ns at
