@@ -375,3 +375,24 @@ reset draws the same mismatch sample again. Every one of the 90 stage-bench runs
 iterations (operating point only, from the CI decks), and the clean-clone CI run of commit
 55f809f has no fallback note in any bench. The node sets must be regenerated after a circuit
 change. A stale set shows as signoff's fallback note.
+
+Wells forward at 3.0 V
+----------------------
+The stress bench at 3.0 V, which no row asks for, finds 6, 12 and 27 junctions forward by more
+than 0.1 V at ss_cold, ss_hot and tt, and 21 at the crossing of fast devices, 105 C and 3.0 V
+(schematic runs of commit 55f809f, doc/crossings.rst). The worst is 0.35 V at ss_cold, the
+p-wells of the CMFB's HI-domain NMOS under RBP and CTRL. The cause is the domain scheme: every
+rail is a fraction of VDDA, so at 3.0 V VHIL sits only 20 mV under VCMREF and the MID window is
++-0.458 V against +-0.5 V of output. A wider MID window, capacitors on the refresh plates and VHIL
+one unit lower each broke another row or did not clear the junctions, and none was kept. The
+case is listed (wells_at_3v0). The specification's condition, no forward well at 3.6 V, holds at
+every corner and crossing.
+
+Mux reading at fast devices, 105 C and 3.0 V
+--------------------------------------------
+With the test-mux gates mended, the gain read through the mux at that crossing is 0.299 % off
+against 0.1 % (``make crossings`` on commit 55f809f, schematic). Of that, 0.24 % is already in
+the held output once the T-switches meet the precharged bus at the hold entry. HOLD alone, with
+no test mode, moves the held output by 0.006 %. A wider MID window gave 0.298 % and 3 kohm less
+in the PMOS ladder gave 0.295 %, each breaking a stress row elsewhere, so neither was kept. The
+cause is not found, and the case is listed (crossing_ff_hot_3v0_mux).

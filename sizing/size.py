@@ -352,10 +352,7 @@ def expected_sizes(cell, folder=SIZING, tables=TABLES, corner=CORNER, own_width=
     batch = list(sizes.values())
     for other in CELLS:
         if other != cell and (Path(folder) / f"{other}.toml").is_file():
-            try:
-                batch += table_sizes(other, folder, tables, corner).values()
-            except SizingError:
-                pass  # reported when that cell is sized itself
+            batch += table_sizes(other, folder, tables, corner).values()
     at_own_width(batch, corner)
     return {name: _own.get((corner, size), size) for name, size in sizes.items()}
 

@@ -5,8 +5,9 @@ Usage: python3 benches/include/start_state.py BENCH OUT [KEEP]   (from the proje
 Runs BENCH once at each corner of the locked limits, at the corner's own supply and at every
 supply that a row sets with `at`, and writes the node voltages of its initial transient
 solution as .nodeset lines, for the nodes whose names match the regular expression KEEP (by
-default the device under test and the nets that every stage bench shares). A deck that includes OUT must set start_temp from $temp (alterparam
-and reset), because ngspice gives .param no access to the temperature.
+default the device under test and the nets that every stage bench shares). A deck that
+includes OUT must set start_temp from $temp (alterparam and reset), because ngspice gives
+.param no access to the temperature.
 """
 import os
 import re
