@@ -1,0 +1,80 @@
+# bagstack datasheet
+
+bagstack is a fully differential switched-capacitor amplifier with a gain of 4 that drives the
+5 MS/s SAR input of a microcontroller. It is built in SKY130 on 1.8 V core devices alone and runs
+from a 3.0 to 3.6 V analog rail. The amplifier is a stacked recycling folded-cascode OTA with
+K = 3 split mirrors whose triple-cascode branches share the rail, so that no device sees more than
+1.8 V. The sampling network is bottom-plate, with Cs = 4 Cu and Cf = Cu of 0.5 pF MIM units, and
+a switched-capacitor CMFB sets the output common mode. Every switch gate is driven in the voltage
+domain of its channel. A test mode, stepped by a synthesised sequencer, routes the held output,
+the OTA offset and a copy of the bias current onto a two-wire analog test bus.
+
+__SUMMARY__
+
+## Pins
+
+| pin | direction | level | description |
+|---|---|---|---|
+| VDDA | supply | 3.0 to 3.6 V | analog rail |
+| VSSA | supply | 0 V | ground and substrate |
+| VDDL | supply | 1.62 to 1.8 V | logic rail, the swing of every control input |
+| INP, INN | input | VDDA/2 +- 0.3 V common mode | +-0.25 V differential full scale, from a 50 ohm source |
+| OUTP, OUTN | output | VOCM +- 0.5 V | +-1.0 V differential full scale, 2 pF per side |
+| VOCM | input | VDDA/2 | output common mode, through 1 kohm |
+| IREF | input | 20 uA | reference current into the chip |
+| PH1, PH1E, PH2 | input | VDDL | non-overlapping clocks, edges of 0.2 ns or more |
+| HOLD, TM0, TM1, PRE | input | VDDL | test controls, from the sequencer |
+| ATB0, ATB1 | inout | 0 V idle | analog test bus, 10 Mohm and 50 pF at the tester |
+
+The sequencer is a separate standard-cell block on VDDL:
+
+__SEQUENCER_PINS__
+
+## Normal operation
+
+The stage samples in PH1 and amplifies in PH2, at 5 MS/s. The period is 200 ns, PH1 and PH2 are
+97.5 ns each with 2.5 ns gaps, and PH1E falls 1 ns before PH1.
+
+- In PH1 the input is sampled on the bottom plates of Cs while the OTA inputs are held at VICM.
+  Cf is reset to VOCM and the outputs are shorted together.
+- PH1E opens the summing-node switches first, so that the sample is taken while the bottom
+  plates still track the input.
+- In PH2 the two Cs bottom plates are shorted together and Cf closes around the OTA, so the
+  differential output is 4 times the sampled differential input. The source's common mode never
+  reaches the OTA.
+- The SAR samples at the end of PH2.
+
+Because the outputs are reset in every sampling phase, each amplify phase moves the
+differential output by up to 1 V. TM = 0 is normal mode, in which the test bus is released and
+the test switches draw no current.
+
+## Test mode
+
+A rising edge of the tester strobe starts the sequencer, which steps through three tests and
+holds each reading for 64 clocks (12.8 us). Every step first charges the bus to the clamp level
+and then precharges it to VDDA/2, so that neither the 50 pF bus nor the tester's 10 Mohm ever
+pulls an output or a switch beyond its rating. HOLD changes only inside PH2, and a clamp-level
+step of at least 0.3 us precedes every change of TM.
+
+__TEST_STEPS__
+
+## Electrical characteristics
+
+__CHARACTERISTICS__
+
+## Curves
+
+__CURVES__
+
+## Layout
+
+The OTA core is drawn in gdstk (layout/ota_core.py). The input quad is a common-centroid array
+of PMOS units with dummy gates at the row ends, and the K = 3 mirrors are interdigitated NMOS
+units. It passes DRC in Magic and KLayout and LVS in netgen, and every figure above marked
+extracted was simulated with its extracted netlist in the stage.
+
+![OTA core layout](plots/ota_core_layout.png)
+
+## Open items
+
+__OPEN__
