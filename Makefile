@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/bagstack.toml
 
-.PHONY: setup stage test signoff sizing blocks gds layout-plot start-state crossings overrange clean
+.PHONY: setup stage test signoff sizing blocks gds layout-plot start-state sequences crossings overrange clean
 
 $(PY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -46,6 +46,10 @@ start-state: $(PY) gds
 	  JOBS=7 $(PY) benches/include/start_state.py stage benches/include/start_stage.sp || exit 1; \
 	  JOBS=7 $(PY) benches/include/start_state.py loop benches/include/start_loop.sp '.' || exit 1; \
 	done
+
+# recorded sequencer outputs for the analog benches; after any change to rtl/
+sequences:
+	$(PYTHON) benches/seq/record.py
 
 # shortest bench of each block at the crossings of the ranges, outside CI
 CROSSINGS := benches/crossings/run.sh

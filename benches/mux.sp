@@ -5,16 +5,14 @@
 .include $ROOT/benches/include/clocks.sp
 VDDA vdda 0 {vdd}
 
-* TEST CONTROLS: gain check from 1.2 us, clamp level to 2.4 us, PRE to 3.6 us, HOLD from 3.75 us
-VTM0 tm0s 0 pwl(0 0 1.2u 0 1.201u {vddl})
-VTM1 tm1 0 0
-VPRE pres 0 pwl(0 0 2.4u 0 2.401u {vddl} 3.6u {vddl} 3.601u 0)
-VHOLD holds 0 pwl(0 0 3.75u 0 3.751u {vddl})
+* TEST CONTROLS: recorded gain check, clamp level from 1.3 us, PRE from 2.5 us, HOLD from 3.7 us
+.include $ROOT/benches/include/seq_gain.sp
 RTM0 tm0s tm0 100
+RTM1 tm1s tm1 100
 RPRE pres pre 100
 RHOLD holds hold 100
 
-* INPUT, +0.25 V and -0.25 V in turn until 2.6 us, then held at +0.25 V
+* INPUT, +0.25 V, -0.25 V from 150 ns to 350 ns, then held at +0.25 V
 VINP inps 0 pwl(0 {vdd/2+0.125} 150n {vdd/2+0.125} 151n {vdd/2-0.125} 350n {vdd/2-0.125} 351n {vdd/2+0.125})
 VINN inns 0 pwl(0 {vdd/2-0.125} 150n {vdd/2-0.125} 151n {vdd/2+0.125} 350n {vdd/2+0.125} 351n {vdd/2-0.125})
 RINP inps inp 50

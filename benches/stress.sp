@@ -5,13 +5,10 @@
 .include $ROOT/benches/include/clocks.sp
 VDDA vdda 0 {vdd}
 
-* TEST CONTROLS: gain check from 1.2 us (clamp level, then PRE, then HOLD inside an amplify phase), HOLD
-* released at 5.0 us, then the clamp-level step that must come before TM returns to 0 at 5.3 us
-VTM0 tm0s 0 pwl(0 0 1.2u 0 1.201u {vddl} 5.3u {vddl} 5.301u 0)
-VTM1 tm1 0 0
-VPRE pres 0 pwl(0 0 2.4u 0 2.401u {vddl} 3.6u {vddl} 3.601u 0)
-VHOLD holds 0 pwl(0 0 3.75u 0 3.751u {vddl} 5.0u {vddl} 5.001u 0)
+* TEST CONTROLS: recorded gain check, clamp level from 1.3 us, PRE from 2.5 us, HOLD from 3.7 us
+.include $ROOT/benches/include/seq_gain.sp
 RTM0 tm0s tm0 100
+RTM1 tm1s tm1 100
 RPRE pres pre 100
 RHOLD holds hold 100
 
