@@ -103,9 +103,11 @@ buffered apart from the domain rails and are the only rails that carry bus charg
      - 14/72
      - 0.70 V
 
-A gain check is TM = 1 in three parts. With PRE and HOLD low the bus charges from 0 V to
-about 1 V through the clamp-level charge path, straight from VCL. PRE high then takes the bus
-to VPB through the bus PMOS. Finally PRE goes low and HOLD high inside a PH2, and the outputs
-are read. Before TM returns to 0 the sequencer must pass through a step with PRE and HOLD low
-again, at least 0.3 us long, in which the clamps take the bus down to VCL. Dropping TM with the
-bus still at a reading would put up to VMID + 0.5 V across the bus NMOS.
+A gain check is TM = 1 in three parts, and the sequencer produces them in this order on PH2
+edges. With PRE and HOLD low the bus charges from 0 V to about 1 V through the clamp-level
+charge path, straight from VCL. PRE high then takes the bus to VPB through the bus PMOS. Finally
+PRE falls and HOLD rises on the same PH2 edge, and the outputs are read. Before TM moves on, the
+sequencer holds a step with PRE and HOLD low again, at least 0.3 us long, in which the clamps
+take the bus down to VCL. Dropping TM with the bus still at a reading would put up to
+VMID + 0.5 V across the bus NMOS. The offset and bias readouts follow the same order with TM = 2
+and 3.
