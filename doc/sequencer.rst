@@ -106,3 +106,40 @@ Verification
   (`make sequences`), which runs the RTL in Icarus with the benches' clock. The gain check
   starts on the PH2 edge at 1.3 us, after the amplify phase from 1.1 us that the mux bench
   reads in normal mode.
+
+Results
+-------
+
+The figures below come from `signoff sim signoff/bagstack.toml seq_tb` and `seq_flow` on the
+RTL of commit 53b3add. The slack is that of the routed layout with extracted wiring, with the
+worst setup, hold, recovery and removal check at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Result
+   * - logic_bench
+     - seq_tb.failures
+     - 0
+     - 0 (86 sequences, 211 starts ignored while busy, 24 resets)
+   * - logic_reset
+     - seq_tb.x_outputs
+     - 0
+     - 0
+   * - flow_slack_slow
+     - seq_flow.slack_slow_ns
+     - at least 0
+     - 1.668 ns (hold)
+   * - flow_slack_fast
+     - seq_flow.slack_fast_ns
+     - at least 0
+     - 0.190 ns (hold)
+   * - flow_violations
+     - seq_flow.violations
+     - 0
+     - 0
+
+The routed core is 50 um by 50 um, and the flow takes about 75 s of wall time.
