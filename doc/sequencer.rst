@@ -105,7 +105,11 @@ Verification
 - The analog benches replay the sequencer's outputs as recorded by benches/seq/record.py
   (`make sequences`), which runs the RTL in Icarus with the benches' clock. The gain check
   starts on the PH2 edge at 1.3 us, after the amplify phase from 1.1 us that the mux bench
-  reads in normal mode.
+  reads in normal mode. The offset and bias benches replay windows that start in the RELEASE
+  state of the step before theirs.
+- The stress bench replays the whole sequence from a second recording with READ_CLOCKS = 8,
+  which brings TM back to 0 at 14.5 us. A held reading is static, and the checker needs the
+  step changes, so the shorter reading costs no coverage and keeps the run near 15 us.
 
 Results
 -------

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-WINDOWS = ["gain", "offset", "bias"]
+WINDOWS = ["gain", "offset", "bias", "stress"]
 
 
 def test_recordings_match_the_sequencer(tmp_path):

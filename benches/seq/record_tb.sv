@@ -1,7 +1,9 @@
 // Runs one test sequence for the recordings of the analog benches.
 `timescale 1ns / 1ps
 
-module record_tb;
+module record_tb #(
+  parameter int READ_CLOCKS = 64   // shortened for the stress bench's recording
+);
 
   localparam realtime PERIOD = 200.0;
   localparam realtime FIRST_EDGE = 100.0;
@@ -19,7 +21,7 @@ module record_tb;
   logic       pre;
   logic       hold;
 
-  tmseq dut (
+  tmseq #(.READ_CLOCKS(READ_CLOCKS)) dut (
     .ph2(ph2),
     .rstn(rstn),
     .strobe(strobe),

@@ -130,7 +130,7 @@ Two commands do the whole set-up on a fresh machine and run the design:
 `make start-state` regenerates the Newton start states of the benches
 (benches/include/start_stage.sp and start_loop.sp), which are committed with their generator. After
 a change to rtl/, `make sequences` rewrites the sequencer's recorded outputs that drive the
-analog benches (benches/include/seq_gain.sp, seq_offset.sp and seq_bias.sp).
+analog benches (benches/include/seq_gain.sp, seq_offset.sp, seq_bias.sp and seq_stress.sp).
 
 The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with venv, GNU
 make, Magic, netgen and KLayout (for the drawn core's checks), Icarus Verilog, Yosys with
