@@ -396,3 +396,24 @@ the held output once the T-switches meet the precharged bus at the hold entry. H
 no test mode, moves the held output by 0.006 %. A wider MID window gave 0.298 % and 3 kohm less
 in the PMOS ladder gave 0.295 %, each breaking a stress row elsewhere, so neither was kept. The
 cause is not found, and the case is listed (crossing_ff_hot_3v0_mux).
+
+Unknown outputs counted at every check
+--------------------------------------
+The first sequencer bench counted an unknown output at every check, with every output at 0 or 1.
+Icarus 13 returns 1 from ``$isunknown`` on a concatenation such as ``{tm, pre, hold}`` even when
+every bit is known. The bench now compares the XOR reduction of the outputs with x.
+
+Recorded windows start 0.3 us before TM moves on
+------------------------------------------------
+Each window of the recordings must start on a multiple of 200 ns so that the bench clocks stay
+aligned, and the sequencer moves its outputs 1 ns after a PH2 edge (100 ns + k * 200 ns). The
+offset and bias windows therefore start 100 ns into RELEASE, and TM changes 301 ns after the
+window starts, not 0.4 us.
+
+Stress bench stopped short of the step changes
+----------------------------------------------
+Driven by the recorded gain check, the stress bench's 5.4 us ended 1.7 us into READ, because a
+reading now lasts 64 clocks. HOLD release and the change of TM, where three earlier faults of the
+driver were found, were no longer checked. The stress bench now replays the whole sequence from a
+recording with each reading held 8 clocks (14.8 us, 213 CPU seconds at tt and 3.6 V with the
+0.25 ns step, and a raw file of 880 MB).
