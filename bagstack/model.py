@@ -40,8 +40,6 @@ class Parameters:
     noise_in: np.ndarray         # differential input-referred density, V^2/Hz, on freq
     transfer_vod: np.ndarray     # static transfer: output and the input it needs
     transfer_vid: np.ndarray
-    load_vod: np.ndarray         # DC current the network draws from the outputs, iP - iN
-    load_current: np.ndarray
 
 
 SCALARS = ("temp_c", "cs", "cf", "cp", "cout", "i0", "cap_mismatch")
@@ -112,17 +110,16 @@ def parameters_from_dict(data):
         if values[name].size != freq.size:
             raise ParameterError(f"parameter {name} has {values[name].size} points, freq has {freq.size}")
 
-    for x, y in (("transfer_vod", "transfer_vid"), ("load_vod", "load_current")):
-        values[x] = _real_array(x, data[x])
-        values[y] = _real_array(y, data[y])
-        if values[x].size != values[y].size:
-            raise ParameterError(f"{x} and {y} differ in length")
-        if values[x].size < 8:
-            raise ParameterError(f"too few points in {x}")
-        if np.any(np.diff(values[x]) <= 0):
-            raise ParameterError(f"{x} must rise")
-        if values[x][0] > -1.0 or values[x][-1] < 1.0:
-            raise ParameterError(f"{x} must span -1 V to +1 V")
+    vod = values["transfer_vod"] = _real_array("transfer_vod", data["transfer_vod"])
+    vid = values["transfer_vid"] = _real_array("transfer_vid", data["transfer_vid"])
+    if vod.size != vid.size:
+        raise ParameterError("transfer_vod and transfer_vid differ in length")
+    if vod.size < 8:
+        raise ParameterError("too few points in the static transfer")
+    if np.any(np.diff(vod) <= 0):
+        raise ParameterError("transfer_vod must rise")
+    if vod[0] > -1.0 or vod[-1] < 1.0:
+        raise ParameterError("the static transfer must span -1 V to +1 V")
     return Parameters(**values)
 
 
@@ -171,17 +168,9 @@ def load_capacitance(p):
 
 # STATIC TRANSFER
 
-def own_input(p):
-    """Differential OTA input that holds a differential output with no load, from the DC sweep."""
-    return CubicSpline(p.transfer_vod, p.transfer_vid)
-
-
 def static_input(p):
-    """The same against the network's DC load, which the OTA supplies through its Gm."""
-    own = own_input(p)
-    load = CubicSpline(p.load_vod, p.load_current)
-    gm = p.y21[0].real
-    return lambda vod: own(vod) - load(vod) / gm
+    """Differential OTA input that holds a differential output, from the DC sweep."""
+    return CubicSpline(p.transfer_vod, p.transfer_vid)
 
 
 def static_output(p, vid):
@@ -202,7 +191,7 @@ def static_output(p, vid):
 
 def open_loop_gain_db(p, vod):
     """Small-signal gain -dvod/dvin of the OTA at an output level."""
-    slope = own_input(p)(np.asarray(vod, dtype=float), 1)
+    slope = static_input(p)(np.asarray(vod, dtype=float), 1)
     return 20 * np.log10(np.abs(1 / slope))
 
 

@@ -16,9 +16,9 @@ A0 = 1e4
 
 # SYNTHETIC OTA
 # A single-pole OTA of known gm, gain and input capacitance, with a static transfer that may
-# carry a cubic term, vin = -(vod/A0 + cubic vod^3), and a network that may draw load vod.
+# carry a cubic term: vin = -(vod/A0 + cubic vod^3).
 
-def synthetic(cubic=0.0, load=0.0, **changes):
+def synthetic(cubic=0.0, **changes):
     freq = np.logspace(3, 10, 141)
     s = 2j * math.pi * freq
     vod = np.linspace(-1.05, 1.05, 85)
@@ -29,7 +29,6 @@ def synthetic(cubic=0.0, load=0.0, **changes):
         "y22": pairs(GM / A0 + 0 * s), "supply_in": pairs(0 * s), "supply_out": pairs(1e-6 + 0 * s),
         "noise_in": np.full(freq.size, 1e-16).tolist(),
         "transfer_vod": vod.tolist(), "transfer_vid": (-(vod / A0 + cubic * vod ** 3)).tolist(),
-        "load_vod": vod.tolist(), "load_current": (load * vod).tolist(),
     }
     data.update(changes)
     return data
@@ -60,12 +59,6 @@ def test_gain_error_with_capacitor_mismatch():
     # +0.1 % on Cs/Cf adds +0.1 % of gain
     expected = 100 * (1.001 / (1 + 6 / A0) - 1)
     assert model.gain_error_pct(parameters(cap_mismatch=0.001), 1e-6) == pytest.approx(expected, rel=1e-4)
-
-
-def test_gain_error_with_network_load():
-    # a load conductance of gm/A0 halves the OTA's gain
-    expected = 100 * (1 / (1 + 12 / A0) - 1)
-    assert model.gain_error_pct(parameters(load=GM / A0), 1e-6) == pytest.approx(expected, rel=1e-4)
 
 
 def test_gain_error_ignores_offset():
@@ -175,8 +168,7 @@ def test_missing_parameter_raises():
 @pytest.mark.parametrize("name, value", [
     ("cs", "2p"), ("cf", float("nan")), ("cout", -1e-12), ("i0", None), ("temp_c", True),
     ("y21", [[1.0, 0.0]] * 5), ("noise_in", [1e-16, "x"]), ("freq", [1e3, 1e3, 1e4]),
-    ("transfer_vid", [0.0, 1.0]), ("load_vod", np.linspace(-0.5, 0.5, 85).tolist()),
-    ("load_current", None),
+    ("transfer_vid", [0.0, 1.0]), ("transfer_vod", np.linspace(-0.5, 0.5, 85).tolist()),
 ])
 def test_garbled_parameter_raises(name, value):
     data = synthetic()

@@ -19,8 +19,6 @@ SETTLE_STEP = 1.0                # outputs are reset every PH1, so a phase moves
 AC_SWEEP = "dec 20 1k 3g"
 NOISE_SWEEP = "dec 20 1k 4g"     # .noise stops short of its end frequency
 DC_SWEEP = "-1.05 1.05 0.025"    # vod, +-0.5 V a side and a little beyond
-LOAD_STEP = 0.025
-LOAD_END = 1.05
 SIM_SECONDS = 900
 
 
@@ -74,7 +72,7 @@ def instance(name, cell_name, ports, nodes):
 
 # NGSPICE
 
-def run_ngspice(run_dir, deck_name, text, allowed=()):
+def run_ngspice(run_dir, deck_name, text):
     deck = run_dir / deck_name
     deck.write_text(text)
     log = run_dir / (deck.stem + ".log")
@@ -89,7 +87,7 @@ def run_ngspice(run_dir, deck_name, text, allowed=()):
     if result.returncode != 0:
         raise BenchError(f"{deck_name}: ngspice exited with {result.returncode}, see {log}")
     for bad in ("Error", "error:", "Transient op", "singular", "Timestep too small"):
-        if bad in output and bad not in allowed:
+        if bad in output:
             raise BenchError(f"{deck_name}: ngspice printed '{bad}', see {log}")
     return output
 
@@ -296,138 +294,6 @@ def ota_parameters(run_dir, header, netlist, cells, caps):
     }
 
 
-# NETWORK LOAD BENCH
-# The stage without its OTA, held in the amplify phase, with the outputs, the summing nodes and
-# CTRL forced. It gives the DC current that the network draws from the outputs, which at 105 C
-# is mostly S5 leaking across the differential output.
-# Under the sign-off start-up file ngspice finds this operating point neither from scratch
-# nor from the stage's start state, so a short transient first walks from the start state into
-# the amplify phase, and the DC sweeps start from the node voltages at its end. The bottom
-# plates float in the amplify phase and move by volts on the way to their DC level, so the
-# first point of a sweep may still need the transient fallback. It is accepted here because
-# the bench then checks that the switches are in the amplify phase and the load is odd.
-
-def network_deck(header, netlist, start):
-    parent = subcircuits((ROOT / "ip" / "bagstack.sp").read_text())["bagstack"]
-    blocks = "\n".join(line for line in parent["body"] if line.split()[-1].lower() != "ota")
-    ports = " ".join(parent["ports"])
-    top = " ".join("0" if port.upper() == "VSSA" else port for port in parent["ports"])
-    if start:
-        clocks = """VPH1 PH1 0 pwl(0 {vddl} 2n {vddl} 2.2n 0)
-VPH1E PH1E 0 pwl(0 {vddl} 1n {vddl} 1.2n 0)
-VPH2 PH2 0 pwl(0 {vddl} 0.2n 0 4n 0 4.2n {vddl})"""
-        control = """alterparam start_temp = $temp
-reset
-tran 0.1n 10n 9.9n
-set filetype = ascii
-write held.raw"""
-    else:
-        clocks = """VPH1 PH1 0 0
-VPH1E PH1E 0 0
-VPH2 PH2 0 {vddl}"""
-        control = f"""op
-echo "gate s5n $&v(xdut.p1n)"
-echo "gate s6n $&v(xdut.p2n)"
-echo "gate s5p $&v(xdut.p1p)"
-echo "gate s6p $&v(xdut.p2p)"
-dc VT 0 {LOAD_END} {LOAD_STEP}
-wrdata load_up.txt i(vop) i(von)
-reset
-dc VT 0 {-LOAD_END} {-LOAD_STEP}
-wrdata load_down.txt i(vop) i(von)"""
-    return f"""* model: network load bench in the amplify phase
-.include {header}
-.include {netlist}
-.options reltol=1e-5 vntol=1e-9
-
-* SUPPLIES AND CONTROLS
-VDDA VDDA 0 {{vdd}}
-VDDL VDDL 0 {{vddl}}
-IREF 0 IREF 20u
-RIREF IREF 0 10meg
-VOCMS vocms 0 {{vdd/2}}
-ROCM vocms VOCM 1k
-{clocks}
-VHOLD HOLD 0 0
-VTM0 TM0 0 0
-VTM1 TM1 0 0
-VPRE PRE 0 0
-VINP INP 0 {{vdd/2}}
-VINN INN 0 {{vdd/2}}
-RATB0 ATB0 0 10meg
-RATB1 ATB1 0 10meg
-
-* FORCED OUTPUTS
-VT vt 0 0
-EOP op 0 value={{vdd/2 + 0.5*v(vt)}}
-EON on 0 value={{vdd/2 - 0.5*v(vt)}}
-VOP OUTP op 0
-VON OUTN on 0
-
-* STAGE WITHOUT ITS OTA, SUMMING NODES AND CTRL FORCED
-.subckt network {ports}
-{blocks}
-EGP VGP VSSA VICM VSSA 1
-EGN VGN VSSA VICM VSSA 1
-ECT CTRL VSSA VCMREF VSSA 1
-.ends network
-xdut {top} network
-.include {"start_network.sp" if start else "held_network.sp"}
-
-.control
-set num_threads=1
-{control}
-.endc
-.end
-"""
-
-
-def last_point(path):
-    """Node voltages at the last point of an ascii raw file."""
-    names, mode, point = [], None, []
-    for line in path.read_text(errors="replace").splitlines():
-        if line.startswith("Variables:"):
-            mode = "names"
-        elif line.startswith("Values:"):
-            mode = "values"
-        elif mode == "names" and line.strip():
-            names.append(line.split()[1])
-        elif mode == "values" and line.strip():
-            words = line.split()
-            point = [words[1]] if len(words) == 2 else point + [words[0]]
-    if not names or len(point) != len(names):
-        raise BenchError(f"{path.name}: no complete point")
-    return {name[2:-1]: float(value) for name, value in zip(names, point)
-            if name.lower().startswith("v(") and "#" not in name}
-
-
-def nodesets(voltages):
-    items = [f"v({node})={volts:.6g}" for node, volts in voltages.items()]
-    return "\n".join(".nodeset " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6)) + "\n"
-
-
-def network_load(run_dir, header, netlist):
-    start = (ROOT / "benches" / "include" / "start_stage.sp").read_text()
-    (run_dir / "start_network.sp").write_text(
-        "\n".join(line for line in start.splitlines() if ".xota." not in line) + "\n")
-    run_ngspice(run_dir, "network_start.sp", network_deck(header, netlist, start=True))
-    (run_dir / "held_network.sp").write_text(nodesets(last_point(run_dir / "held.raw")))
-    output = run_ngspice(run_dir, "network.sp", network_deck(header, netlist, start=False),
-                         allowed=("Transient op",))
-    gate = echoed(output, "gate")
-    if len(gate) != 4 or not (gate["s5n"] < gate["s6n"] and gate["s5p"] > gate["s6p"]):
-        raise BenchError(f"network.sp: S5 and S6 gates not in the amplify phase: {gate}")
-
-    up = columns(run_dir / "load_up.txt", 4)
-    down = columns(run_dir / "load_down.txt", 4)
-    # i(VOP) flows from OUTP into the source, so the network draws -i(VOP)
-    up_load, down_load = up[:, 3] - up[:, 1], down[:, 3] - down[:, 1]
-    if not np.allclose(up[:, 0], -down[:, 0]) or not np.allclose(up_load, -down_load, rtol=0.1, atol=1e-11):
-        raise BenchError("network.sp: the load is not odd in the output, so a sweep went astray")
-    return {"load_vod": np.concatenate([down[:0:-1, 0], up[:, 0]]).tolist(),
-            "load_current": np.concatenate([down_load[:0:-1], up_load]).tolist()}
-
-
 # STAGE GAIN ON TRANSISTORS
 # The gain bench's own deck, run here with this corner's header and cells, because benches
 # share no results.
@@ -459,7 +325,6 @@ def main():
     data = {"temp_c": float(os.environ["SIGNOFF_TEMP"]), "cap_mismatch": 0.0,
             "cs": caps["cs"], "cf": caps["cf"], "cp": caps["cp"], "cout": caps["cout"]}
     data.update(ota_parameters(run_dir, header, netlist, cells, caps))
-    data.update(network_load(run_dir, header, netlist))
     (run_dir / "parameters.json").write_text(json.dumps(data))
     p = model.load_parameters(run_dir / "parameters.json")
 
