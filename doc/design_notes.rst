@@ -417,3 +417,23 @@ reading now lasts 64 clocks. HOLD release and the change of TM, where three earl
 driver were found, were no longer checked. The stress bench now replays the whole sequence from a
 recording with each reading held 8 clocks (14.8 us, 213 CPU seconds at tt and 3.6 V with the
 0.25 ns step, and a raw file of 880 MB).
+
+Numerical error in the gain bench's figure
+------------------------------------------
+The model bench's copy of the gain deck, run in plain ngspice at tt, gave +0.006 % at the default
+transient tolerances, -0.016 % with ``reltol=1e-4`` and -0.018 % with ``1e-5``. At ff_hot the
+same settings gave -0.050, -0.055 and -0.056 %, where the sign-off run printed -0.033 %. The
+transistor gain error therefore carries about 0.02 % of numerical error. The gain bench keeps the
+default tolerances, because the tighter setting costs 2.5 times the run time over the 48 gain runs
+of a sign-off run, and the error is a tenth of the row's limit.
+
+S5 leaks at 105 C
+-----------------
+At ff_hot with ``reltol=1e-5``, taking S5 out of the netlist moves the gain error from -0.056 % to
+-0.016 %. Taking the test-mux output switches out changes nothing. In the amplify phase both S5
+devices sit about 50 mV below threshold against the lower output with 1 V across them. A DC bench
+of the stage without its OTA gave 136 nA at 1 V differential, which costs 0.03 % of gain in the
+model and brings THD to -79 dBc at ff_hot. The model leaves this load out, because that DC bench
+does not converge under the sign-off start-up file: the Cs bottom plates float in the amplify
+phase, and leakage sets their level. A longer S5, or a T-switch with a clamped middle node, would
+remove the load.
