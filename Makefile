@@ -2,6 +2,7 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/bagstack.toml
+JOBS ?= 7
 
 .PHONY: setup stage test signoff sizing blocks gds layout-plot start-state crossings overrange clean
 
@@ -39,12 +40,15 @@ gds: $(PY)
 layout-plot: gds
 	$(PY) doc/plots/layout_plot.py build/gds/ota_core.gds doc/plots/ota_core_layout.png
 
-# Newton starts of the clocked benches and the loop bench, run twice so that the second pass
+# Newton starts of the clocked benches and the loop benches, run twice so that the second pass
 # starts from the first and records plain operating points; after any circuit change
 start-state: $(PY) gds
 	for pass in 1 2; do \
-	  JOBS=7 $(PY) benches/include/start_state.py stage benches/include/start_stage.sp || exit 1; \
-	  JOBS=7 $(PY) benches/include/start_state.py loop benches/include/start_loop.sp '.' || exit 1; \
+	  JOBS=$(JOBS) $(PY) benches/include/start_state.py stage benches/include/start_stage.sp || exit 1; \
+	  JOBS=$(JOBS) $(PY) benches/include/start_state.py loop benches/include/start_loop.sp '.' || exit 1; \
+	  JOBS=$(JOBS) $(PY) benches/include/start_state.py loop_offset benches/include/start_loop_offset.sp '.' || exit 1; \
+	  JOBS=$(JOBS) $(PY) benches/include/start_state.py offset benches/include/start_offset.sp || exit 1; \
+	  JOBS=$(JOBS) $(PY) benches/include/start_state.py biasread benches/include/start_biasread.sp || exit 1; \
 	done
 
 # shortest bench of each block at the crossings of the ranges, outside CI

@@ -36,13 +36,13 @@ VINP inp 0 {vdd/2}
 VINN inn 0 {vdd/2}
 
 * STAGE, wired as bagstack with the loops opened at the OTA inputs and the CMFB control
-xbias vdda 0 iref rden vbp vcp1 vcp2 vcn1 vcn2 vicm vmid vcmref ibsn ibsp vrd vs2nw bias
+xbias vdda 0 iref rdp vcl vhil vbp vcp1 vcp2 vcn1 vcn2 vicm vmid vcmref ibsn ibsp vrd vs2nw bias
 xota vdda 0 vgpi vgni outp outn ctrli vbp vcp1 vcp2 vcn1 vcn2 ota
 xcmfb vdda 0 outp outn vocm vcmref ctrlc p1n p1p p2n p2p p1hn p1hp p2hn p2hp vmnl vmph vhil cmfb
-xgain vdda 0 inp inn vgpf vgnf outp outn vocm vicm p1n p1p p1en p1ep p2n p2p s3n s3p vmnl vmph vs2nw gainnet
+xgain vdda 0 inp inn vgpf vgnf outp outn vocm vicm p1n p1p p1en p1ep p2n p2p s3n s3p s7n s7p vmnl vmph vs2nw gainnet
 xdrv vdda 0 vddl ibsn ibsp ph1 ph1e ph2 hold tm0 tm1 pre
-+ p1n p1p p1en p1ep p2n p2p s3n s3p p1hn p1hp p2hn p2hp
-+ ton top tcn tcp tpn tpp trn trp tbp tbn tbw tbc rden
++ p1n p1p p1en p1ep p2n p2p s3n s3p s7n s7p p1hn p1hp p2hn p2hp
++ ton top tcn tcp tpn tpp trn trp tbp tbn tbw tbc rdp
 + vmnh vmnl vmph vmpl vhil vcl vpb swdrv
 xmux vdda 0 outp outn vrd atb0 atb1 ton top tcn tcp tpn tpp trn trp tbp tbn tbw tbc
 + vmnh vmnl vmph vmpl vcl vpb tmux
@@ -62,6 +62,12 @@ VXN xn 0 dc 0 ac {-acdm/2}
 VXC xc 0 dc 0 ac {accm}
 RGP vgpf vicm {rdc}
 RGN vgnf vicm {rdc}
+* The Cs bottom plates float between off switches in the held amplify phase of the gain-of-4
+* loop, S1 to the inputs and S7 to the outputs. Without a path to the inputs, where they were
+* sampled, the AC operating point at ss 105 C and 3.6 V was found only by the transient
+* fallback. The flattened names reach the plates inside gainnet.
+RBP xgain.bp inp {rdc}
+RBN xgain.bn inn {rdc}
 * the refresh capacitors average to 1/(Cr fclk) from OUTP - (VOCM - VCMREF) to CTRL, a side each
 EOFP ofp 0 value={v(outp) - v(vocm) + v(vcmref)}
 EOFN ofn 0 value={v(outn) - v(vocm) + v(vcmref)}
@@ -77,7 +83,7 @@ ROFN ofn ctrlc {rctrl}
 .param rhold = {acrun*1e15 + (1 - acrun)*1e3}
 IREFL 0 irefl 20u
 RIREFL irefl 0 10meg
-xbiasl vdda 0 irefl rdenl vbpl vcp1l vcp2l vcn1l vcn2l vicml vmidl vcmrefl ibsnl ibspl vrdl vs2nwl bias
+xbiasl vdda 0 irefl vdda vcl vhil vbpl vcp1l vcp2l vcn1l vcn2l vicml vmidl vcmrefl ibsnl ibspl vrdl vs2nwl bias
 xotal vdda 0 vgpl vgnl outpl outnl ctrll vbpl vcp1l vcp2l vcn1l vcn2l ota
 RLP vgpf vgpl {rload}
 RLN vgnf vgnl {rload}

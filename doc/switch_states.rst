@@ -29,6 +29,10 @@ amplify-phase switches stay closed and the sampling switches stay open across th
      - MIDN, MIDP
      - (PH2 or HOLD) and TM != 2
      - S3
+   * - S7N, S7P
+     - MIDN, MIDP
+     - (PH2 or HOLD) and TM = 2
+     - S7, flip-around of the Cs bottom plates to the outputs
    * - P1HN, P1HP
      - HI VHIL/VDDA
      - PH1 and not HOLD
@@ -65,10 +69,10 @@ amplify-phase switches stay closed and the sampling switches stay open across th
      - LO 0/VLO
      - TM != 0
      - clamp-level charge of the bus from VCL
-   * - RDEN
-     - LO 0/VLO
+   * - RDP
+     - HI VDDA/VHIL
      - TM = 3
-     - bias readout enable
+     - bias readout copy
 
 Every domain rail is a tap of one resistor string across VDDA inside swdrv, so each level is a
 fixed fraction of VDDA at every process, resistor and temperature corner. VCL and VPB are
@@ -109,3 +113,20 @@ to VPB through the bus PMOS. Finally PRE goes low and HOLD high inside a PH2, an
 are read. Before TM returns to 0 the sequencer must pass through a step with PRE and HOLD low
 again, at least 0.3 us long, in which the clamps take the bus down to VCL. Dropping TM with the
 bus still at a reading would put up to VMID + 0.5 V across the bus NMOS.
+
+The offset readout is TM = 2 in the same three parts. S3 stays open and S7 joins S6 in every
+amplify phase, so Cs and Cf are both flipped around the OTA with a feedback factor of about
+(Cs + Cf)/(Cs + Cf + Cin), near 0.9. The outputs then hold Cs/(Cs + Cf) of the input sampled in
+the last PH1 before HOLD, plus the OTA offset divided by the feedback factor, and TON puts them
+on the bus during READ. S7 is decoded from PH2 or HOLD like S6, and its LO gate is as deep as
+that of S3 on both sides, so it opens ahead of S1 with the margin that S3 has in normal
+operation. S1, S4 and S5 close only in PH1 and never while HOLD is high, so no sampling switch
+can fight the flip-around.
+
+The bias readout is TM = 3. RDP switches on the readout copy of the bias current (50 uA) for the
+whole step, and the copy runs into 11 kohm returned to VCL. In READ, TRN puts VRD on ATB0 while
+tmux clamps ATB1 to VCL, so the tester reads I R as ATB0 - ATB1. For any other TM the copy is
+off, VRD rests at VCL and the readout draws no current. The copy sits under VDDA, so RDP is an
+HI net. The LO decode of TM = 3 reaches it through one ratioed stage in each of MIDP, MIDN
+and HI, which takes well under the 1.2 us of the clamp-level step.
+

@@ -1,4 +1,4 @@
-.subckt bias VDDA VSSA IREF RDEN VBP VCP1 VCP2 VCN1 VCN2 VICM VMID VCMREF IBSN IBSP VRD VS2NW
+.subckt bias VDDA VSSA IREF RDP VCL VHIL VBP VCP1 VCP2 VCN1 VCN2 VICM VMID VCMREF IBSN IBSP VRD VS2NW
 
 * REFERENCE INPUT
 * Every NMOS mirror device is a 10 uA unit of the reference. A half-width copy sits in another
@@ -33,11 +33,13 @@ XMPC3 PC3 VCP1 PS3 PS3 sky130_fd_pr__pfet_01v8 w=7.52 l=0.5 ad=2.181 as=2.181 pd
 XMPS4A PS4 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5.43 l=1 ad=1.575 as=1.575 pd=11.44 ps=11.44 ; readout copy, 50 uA
 XMPS4B PS4 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5.43 l=1 ad=1.575 as=1.575 pd=11.44 ps=11.44
 XMPS4C PS4 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.53 l=1 ad=0.7337 as=0.7337 pd=5.64 ps=5.64
-XMPC4A PC4 VCP1 PS4 PS4 sky130_fd_pr__pfet_01v8 w=7.52 l=0.5 ad=2.181 as=2.181 pd=15.62 ps=15.62
-XMPC4B PC4 VCP1 PS4 PS4 sky130_fd_pr__pfet_01v8 w=7.52 l=0.5 ad=2.181 as=2.181 pd=15.62 ps=15.62
-XMPC4C PC4 VCP1 PS4 PS4 sky130_fd_pr__pfet_01v8 w=7.52 l=0.5 ad=2.181 as=2.181 pd=15.62 ps=15.62
-XMPC4D PC4 VCP1 PS4 PS4 sky130_fd_pr__pfet_01v8 w=7.52 l=0.5 ad=2.181 as=2.181 pd=15.62 ps=15.62
-XMPC4E PC4 VCP1 PS4 PS4 sky130_fd_pr__pfet_01v8 w=7.52 l=0.5 ad=2.181 as=2.181 pd=15.62 ps=15.62
+XRDS PC4 RDP PS4 PS4 sky130_fd_pr__pfet_01v8 w=46.93 l=0.15 ad=13.6097 as=13.6097 pd=94.44 ps=94.44 ; readout enable, 10 mV at 50 uA
+XRDH PC4 RDP VHIL VHIL sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds PC4 at VHIL while the copy is off
+XMPC4A VRD VCP1 PC4 PC4 sky130_fd_pr__pfet_01v8 w=7.52 l=0.5 ad=2.181 as=2.181 pd=15.62 ps=15.62
+XMPC4B VRD VCP1 PC4 PC4 sky130_fd_pr__pfet_01v8 w=7.52 l=0.5 ad=2.181 as=2.181 pd=15.62 ps=15.62
+XMPC4C VRD VCP1 PC4 PC4 sky130_fd_pr__pfet_01v8 w=7.52 l=0.5 ad=2.181 as=2.181 pd=15.62 ps=15.62
+XMPC4D VRD VCP1 PC4 PC4 sky130_fd_pr__pfet_01v8 w=7.52 l=0.5 ad=2.181 as=2.181 pd=15.62 ps=15.62
+XMPC4E VRD VCP1 PC4 PC4 sky130_fd_pr__pfet_01v8 w=7.52 l=0.5 ad=2.181 as=2.181 pd=15.62 ps=15.62
 
 * NMOS LADDER
 XRN3 PC1 VCN2 VSSA sky130_fd_pr__res_high_po_0p35 l=13.7 ; 15 kohm, keeps the cascode under 1.7 V
@@ -73,11 +75,15 @@ XRB IBSN NS3 VSSA sky130_fd_pr__res_high_po_0p35 l=119.1 ; 130 kohm, keeps the s
 XRS PC3 IBSP VSSA sky130_fd_pr__res_high_po_0p35 l=91.6 ; 100 kohm, keeps the cascode under 1.7 V with low resistors at 3.6 V
 
 * BIAS READOUT
-* VRD is an absolute I R, but the readout switch sits between VMNL and VMPH, which are fractions
-* of VDDA. 50 uA into 33 kohm keeps it about 0.1 V inside that window with low resistors at -40 C
-* and 3.6 V and with high resistors at 105 C and 3.0 V. At 40 uA the p-well of XTRN was forward.
-XRD1 PC4 VRD VSSA sky130_fd_pr__res_high_po_0p35 l=5.1 ; 6 kohm, keeps the cascode under 1.7 V with low resistors at 3.6 V
-XRD2 VRD VSSA VSSA sky130_fd_pr__res_high_po_0p35 l=32.5 ; 33 kohm, 1.66 V at 50 uA
+* The readout resistor returns to VCL, the level at which tmux clamps ATB1 during the readout,
+* so the tester reads I R as ATB0 - ATB1. With the copy off, VRD rests at VCL with no current,
+* the level of the clamped middle node beside it. A resistor to VSSA would leave VRD at 0 V and
+* forward the p-well of the readout NMOS. VRD must stay under VMPH by 0.1 V with high
+* resistors at 105 C and 3.0 V, hence 11 kohm.
+* While the copy is off, XRDH holds the node between the enable and the cascodes at VHIL, so
+* that the 2.2 V from VDDA down to VCL is shared. Left floating, that node sank to VRD at
+* ss -40 C and 3.6 V, put 2.6 V across the enable and forwarded the cascode wells.
+XRD2 VRD VCL VSSA sky130_fd_pr__res_high_po_0p35 l=10.09 ; 11 kohm, 0.55 V at 50 uA
 
 * MID SUPPLY
 XRM1 VDDA VMID VSSA sky130_fd_pr__res_high_po_0p35 l=183.3 ; 200 kohm

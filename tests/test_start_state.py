@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 
 INCLUDE = Path(__file__).resolve().parents[1] / "benches" / "include"
-FILES = [INCLUDE / "start_stage.sp", INCLUDE / "start_loop.sp"]
+FILES = [INCLUDE / name for name in ("start_stage.sp", "start_loop.sp", "start_loop_offset.sp",
+                                    "start_offset.sp", "start_biasread.sp")]
 STATE = re.compile(r"^\* (\d+)  (\S+)  (\S+)  (\S+)  (\S+)  (yes|no)$", re.M)
 
 

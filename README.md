@@ -128,7 +128,9 @@ Two commands do the whole set-up on a fresh machine and run the design:
 `make signoff` runs the whole sign-off, and `bash .ci/run` is what CI runs: the tests, then
 `signoff run` on every configuration in signoff/. After a change to any circuit,
 `make start-state` regenerates the Newton start states of the benches
-(benches/include/start_stage.sp and start_loop.sp), which are committed with their generator.
+(benches/include/start_stage.sp, start_loop.sp, start_loop_offset.sp, start_offset.sp and
+start_biasread.sp), which are committed with their generator. `JOBS=3` limits the parallel
+runs on a shared machine.
 
 The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with venv, GNU
 make, Magic, netgen and KLayout (for the drawn core's checks), and `signoff`, the project's
