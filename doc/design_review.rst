@@ -42,9 +42,11 @@ Serious findings
    * - R4
      - Bias readout of a current into 10 Mohm and 50 pF settles only 2.5 % in a step.
      - serious
-     - 40 uA (twice IREF) through a 37 kohm kit resistor gives VRD = 1.37 V at tt, inside
-       VMID +- 0.5 V, read through a T-switch.
-     - tmux block bench (rd_err_pct): 0.026 to 0.035 % at the four corners; the sequenced readout waits for the sequencer
+     - A 50 uA copy of the bias current, on only while TM = 3, runs into 11 kohm returned to
+       VCL. VRD stays inside VMID +- 0.5 V, and the tester reads I R as ATB0 - ATB1, because
+       tmux clamps ATB1 to VCL in the readout.
+     - project row bias_readout_settling (biasread bench, whole stage through test step 3):
+       0.011 to 0.060 %; schematic, signoff sim of commit 269fd0a
    * - R5
      - Loop bench with the switches frozen: VGP, VGN and the CMFB control node have no DC path.
      - serious
@@ -143,9 +145,12 @@ Second reading
    * - C3
      - In the offset readout S3 stays on in PH2 and shorts the outputs through three switches.
      - serious
-     - S3 has its own gate nets, open when TM = 2. The flip-around switches of the offset
-       readout are not built yet.
-     - offset and bias readout benches not built; listed in signoff/pending
+     - S3 has its own gate nets, open when TM = 2. S7 flips the Cs bottom plates onto the
+       outputs in every amplify phase of TM = 2. It is decoded from PH2 or HOLD as deep as S3,
+       so S1 closes only after S7 has opened (doc/switch_states.rst).
+     - project rows offset_readout (offset bench): -0.001 to +0.021 mV, and
+       offset_phase_margin (loop_offset bench): 69.5 deg at ss_cold to 129 deg at ff_hot; S1
+       closes 3.5 to 6.2 ns after S7 opens (offset bench); schematic, signoff sim of commit 269fd0a
 
 Review of the first stage on transistors
 ----------------------------------------
