@@ -437,3 +437,42 @@ model and brings THD to -79 dBc at ff_hot. The model leaves this load out, becau
 does not converge under the sign-off start-up file: the Cs bottom plates float in the amplify
 phase, and leakage sets their level. A longer S5, or a T-switch with a clamped middle node, would
 remove the load.
+
+Bias readout copy could not be switched from the LO domain
+----------------------------------------------------------
+The readout copy is a PMOS source under VDDA, so an enable at the LO level (0 to VLO) can only
+drive an NMOS near VSSA. Every arrangement with the enable at the bottom of the readout resistor
+left a node that floats to VDDA or to 0 V while off: VRD at 0 V forwards the p-well of the readout
+NMOS XTRN, VRD at VDDA forwards the n-well of XTRP, and the off NMOS sees 2 to 3.6 V. RDEN is now
+raised to the HI domain in swdrv through one ratioed stage in each of MIDP, MIDN and HI, as the
+test-mux gates are, and the HI net RDP drives a PMOS enable (XRDS) between the copy and its
+cascodes. RDP follows TM = 3 within 27 ns at ss_cold and 3.6 V (biasread bench).
+
+Readout resistor returned to VCL
+--------------------------------
+With the copy off, a readout resistor to VSSA leaves VRD at 0 V and forwards the XTRN p-well. The
+resistor is now 11 kohm from VRD to VCL. With the copy off VRD rests at VCL, the level of the
+clamped middle node beside it, with no current. In READ tmux clamps ATB1 to VCL, so the tester
+reads I R as ATB0 - ATB1 (0.55 V). 11 kohm keeps VRD 0.1 V under VMPH with high resistors at
+105 C and 3.0 V, and shortens the time constant on the bus to about 0.63 us.
+
+Floating node under the readout enable
+--------------------------------------
+The first cut left the node between XRDS and the cascodes (PC4) floating while the copy was off.
+In the stress bench at ss_cold and 3.6 V it sank to VRD: 2.56 V VGD on XRDS and the five cascode
+n-wells forward by 0.51 V. XRDH, an HI-domain NMOS with its gate on RDP, now holds PC4 at VHIL
+while the copy is off, so VDDA - VCL (2.2 V at 3.6 V) is shared, 1.7 V across XRDS and 0.5 V
+across the cascodes.
+
+Trapezoidal ringing in the readout benches
+------------------------------------------
+The offset bench, dumped at the default step for the stress checker, showed the TCN buffer at
+1.83 V of VGD when the clamps open at PRE (tt, 3.6 V), a 2 ns ringing of the trapezoidal rule.
+With ``dump = 1`` the offset and biasread benches limit the step to 0.25 ns, as the stress bench
+does, and the same instant then shows 1.745 V and no forward well.
+
+Stale start states after the readout changes
+--------------------------------------------
+The stress bench at ss_cold and 3.6 V, run on the start states from before the readout changes,
+fell back to the transient operating point with the idle bus at 1.97 V, and gave 1.98 V on the
+bus NMOS at the TM = 1 entry. The start states were regenerated before any figure was taken.
