@@ -11,7 +11,7 @@ tmux block testbench
 .param vmid={vdda/2}
 .param vmnh={vdda*59/72} vmnl={vdda*25/72} vmph={vdda*47/72} vmpl={vdda*14/72}
 .param vsig=0.5
-.param vrdoff=-0.3             ; readout voltage under VMID
+.param vrdoff={vdda*28/72 + 0.55 - vdda/2}  ; readout voltage, VCL + 50 uA * 11 kohm
 .csparam vmid={vmid}
 .csparam vsig={vsig}
 .csparam vrdoff={vrdoff}
@@ -66,7 +66,7 @@ VRDS rds 0 {vmid+vrdoff}
 VOCS ocs 0 {vmid}
 ROP op outp 3.2k          ; held stage output impedance
 RON on outn 3.2k
-RRD rds vrd 37k
+RRD rds vrd 11k
 ROC ocs vocm 1k           ; precharge buffer VPB
 
 * TESTER
@@ -88,7 +88,7 @@ VFPH fph 0 {vmph}
 VFPL fpl 0 {vmpl}
 RFOP op foutp 3.2k
 RFON on foutn 3.2k
-RFRD rds fvrd 37k
+RFRD rds fvrd 11k
 RFOC ocs fvocm 1k
 RFT0 fatb0 0 10meg
 RFT1 fatb1 ocs 10meg
@@ -108,7 +108,7 @@ ERA0 rea0 0 rin 0 1
 VRA0 rea0 ratb0 1m
 ERA1 rea1 0 rin 0 1
 VRA1 rea1 ratb1 1m
-RRRD rmid rvrd 37k
+RRRD rmid rvrd 11k
 RROC rmid rvocm 1k
 XR vdda vssa rin rin rvrd ratb0 ratb1
 + rnh rpl rnl rph rnl rph rnl rph rpl rph rpl tbcon
@@ -123,7 +123,7 @@ let atb_idle_mv = 1000*max(abs(v(atb0)), abs(v(atb1)))
 * VMNL and TBW currents are left out. The kit's p-well diodes carry a near-zero series resistance,
 * and the round-off it causes shows up as tens of uA on these two sources.
 let idle_na = 1e9*(abs(i(vmnh)) + abs(i(vmph)) + abs(i(vmpl)) + abs(i(vtcn)) + abs(i(vtcp)) + abs(i(vtbp)) + abs(i(vtbn)) + abs(i(vton)) + abs(i(vtop)) + abs(i(vtpn)) + abs(i(vtpp)) + abs(i(vtrn)) + abs(i(vtrp)))
-let idle_na = idle_na + 1e9*(abs(v(op) - v(outp))/3200 + abs(v(on) - v(outn))/3200 + abs(v(rds) - v(vrd))/37000 + abs(v(ocs) - v(vocm))/1000 + abs(v(atb0))/10e6 + abs(v(atb1))/10e6)
+let idle_na = idle_na + 1e9*(abs(v(op) - v(outp))/3200 + abs(v(on) - v(outn))/3200 + abs(v(rds) - v(vrd))/11000 + abs(v(ocs) - v(vocm))/1000 + abs(v(atb0))/10e6 + abs(v(atb1))/10e6)
 let rd_final = v(fatb0)
 let rd_load_pct = 100*(vmid + vrdoff - rd_final)/(vmid + vrdoff)
 echo "atb_idle_mv = $&atb_idle_mv"

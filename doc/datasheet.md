@@ -28,7 +28,15 @@ __SUMMARY__
 
 The sequencer is a separate standard-cell block on VDDL:
 
-__SEQUENCER_PINS__
+| pin | direction | description |
+|---|---|---|
+| ph2 | input | the stage's PH2, every register clocks on its rising edge |
+| rstn | input | reset, active low, asserted at once and released on the second PH2 edge |
+| strobe | input | tester strobe, asynchronous, a rising edge starts a sequence |
+| tm[1:0], pre, hold | output | to TM1, TM0, PRE and HOLD of the stage, each straight from a flip-flop |
+
+The sequencer is rtl/tmseq.sv. It is routed in the stock OpenROAD flow on sky130_fd_sc_hd in a
+50 um by 50 um core.
 
 ## Normal operation
 
@@ -56,7 +64,28 @@ and then precharges it to VDDA/2, so that neither the 50 pF bus nor the tester's
 pulls an output or a switch beyond its rating. HOLD changes only inside PH2, and a clamp-level
 step of at least 0.3 us precedes every change of TM.
 
-__TEST_STEPS__
+| step | TM | on ATB0 and ATB1 | the tester reads |
+|---|---|---|---|
+| gain check | 1 | OUTP and OUTN, held in an amplify phase | ATB0 - ATB1 = 4 times the sampled differential input |
+| offset readout | 2 | OUTP and OUTN with Cs and Cf flipped around the OTA (feedback factor about 0.9) | ATB0 - ATB1 = 0.8 times the sampled input plus the OTA offset over the feedback factor, so the offset alone with a zero input |
+| bias readout | 3 | VRD and the clamp level VCL | ATB0 - ATB1 = the readout copy of the bias current (2.5 IREF, 50 uA) times 11 kohm, about 0.55 V |
+
+Each step runs through four states, counted in PH2 clocks:
+
+| state | PRE | HOLD | clocks | bus |
+|---|---|---|---|---|
+| CLAMP | 0 | 0 | 6 | charges to the clamp level VCL |
+| PRECHARGE | 1 | 0 | 6 | precharged to VDDA/2 |
+| READ | 0 | 1 | 64 | carries the reading |
+| RELEASE | 0 | 0 | 2 | clamped back to VCL |
+
+A whole sequence takes 234 clocks (46.8 us), after which TM returns to 0 and the bus is
+released. In the offset readout S3 stays open and the flip-around switch S7 joins S6 in every
+amplify phase. In the bias readout a copy of the bias current is switched on for the whole step,
+and it is off in every other mode. A reset clears every output at once, also in the middle of a
+reading, where it drops TM without the clamp-level step, so the tester must reset the sequencer
+only in normal mode. The switch states that each control gives are tabulated in
+doc/switch_states.rst, and the sequencer in doc/sequencer.rst.
 
 ## Electrical characteristics
 
