@@ -33,10 +33,10 @@ if dump < 0.5
   save v(atb0) v(atb1) v(xdut.vrd) v(xdut.vcl) v(holds) v(tm0s) v(xdut.rdp) v(xdut.vhil) v(vdda)
 end
 if dump > 0.5
-  tran 2n 16.2u 0 0.25n
+  tran 2n 17.0u 0 0.25n
   write biasread.raw
 else
-  tran 2n 16.2u
+  tran 2n 17.0u
 end
 
 * READING, 20 ns before HOLD falls

@@ -7,7 +7,7 @@ VDDA vdda 0 {vdd}
 
 * TEST CONTROLS
 * The sequencer's three steps, recorded with each reading held for 8 clocks: gain check from
-* 1.3 us, offset readout from 5.7 us, bias readout from 10.1 us, TM back to 0 at 14.5 us.
+* 1.3 us, offset readout from 6.5 us, bias readout from 11.7 us, TM back to 0 at 16.9 us.
 .include $ROOT/benches/include/seq_stress.sp
 RTM0 tm0s tm0 100
 RTM1 tm1s tm1 100
@@ -29,7 +29,7 @@ alterparam start_temp = $temp
 reset
 * The step is held to 0.25 ns. At the default 1 ns steps the trapezoidal rule rang on the
 * switch-gate nets by up to 0.1 V, and the checker takes every peak.
-tran 2n 14.8u 0 0.25n
+tran 2n 17.2u 0 0.25n
 write stress.raw
 .endc
 .end

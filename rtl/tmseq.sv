@@ -3,7 +3,7 @@ module tmseq #(
   parameter int CLAMP_CLOCKS = 6,
   parameter int PRECHARGE_CLOCKS = 6,
   parameter int READ_CLOCKS = 64,
-  parameter int RELEASE_CLOCKS = 2
+  parameter int RELEASE_CLOCKS = 6
 ) (
   input  logic       ph2,
   input  logic       rstn,

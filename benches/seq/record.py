@@ -58,10 +58,11 @@ def windows(found):
 
     hold_falls = {step: edge(step, lambda b, a: b[3] == 1 and a[3] == 0) for step in (1, 2, 3)}
     tm_leaves = {step: edge(step, lambda b, a: b[:2] != a[:2]) for step in (1, 2, 3)}
+    # The readout windows start in the RELEASE before their step, 0.3 us before TM moves on
     return {
         "gain": (0.0, tm_leaves[1]),
-        "offset": (window_start(hold_falls[1]), tm_leaves[2]),
-        "bias": (window_start(hold_falls[2]), tm_leaves[3]),
+        "offset": (window_start(tm_leaves[1] - 2 * PERIOD_NS), tm_leaves[2]),
+        "bias": (window_start(tm_leaves[2] - 2 * PERIOD_NS), tm_leaves[3]),
     }
 
 

@@ -12,7 +12,7 @@ module record_tb #(
   // Sampled first on the edge at 0.9 us, so step 1's CLAMP starts on the edge at 1.3 us, after
   // the amplify phase from 1.1 us that the mux bench reads in normal mode.
   localparam realtime STROBE_TIME = 800.0;
-  localparam realtime STOP_TIME = 50000.0;
+  localparam realtime STOP_TIME = 60000.0;
 
   logic       ph2 = 1'b0;
   logic       rstn;

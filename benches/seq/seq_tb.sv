@@ -6,7 +6,7 @@ module seq_tb;
   localparam int CLAMP_CLOCKS = 6;
   localparam int PRECHARGE_CLOCKS = 6;
   localparam int READ_CLOCKS = 64;
-  localparam int RELEASE_CLOCKS = 2;
+  localparam int RELEASE_CLOCKS = 6;
   localparam int STEP_CLOCKS = CLAMP_CLOCKS + PRECHARGE_CLOCKS + READ_CLOCKS + RELEASE_CLOCKS;
   localparam int SEQUENCE_CLOCKS = 3 * STEP_CLOCKS;
   localparam realtime PERIOD = 200.0;
