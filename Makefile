@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/bagstack.toml
 JOBS ?= 7
 
-.PHONY: setup stage test signoff sizing blocks gds layout-plot start-state sequences crossings overrange clean
+.PHONY: setup stage test signoff sizing blocks gds plots signoff-plots layout-plot start-state sequences crossings overrange clean
 
 $(PY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -36,6 +36,16 @@ blocks:
 # drawn OTA core, and its picture for the documents
 gds: $(PY)
 	$(PY) layout/ota_core.py build/gds/ota_core.gds
+
+# datasheet curves: plain ngspice runs at tt, then the figures of the last `make signoff`
+STRESS_RUN ?= build/signoff/bagstack/spec/stress/ss_cold_vdd_3.6
+plots: $(PY)
+	$(PY) doc/plots/make_plots.py step loop psrr
+
+signoff-plots: $(PY)
+	$(PY) doc/plots/make_plots.py corners build/signoff/bagstack/spec/values.csv
+	$(PY) doc/plots/make_plots.py stress $(STRESS_RUN)
+	$(PY) doc/plots/spec_table.py build/signoff/bagstack/spec/values.csv
 
 layout-plot: gds
 	$(PY) doc/plots/layout_plot.py build/gds/ota_core.gds doc/plots/ota_core_layout.png

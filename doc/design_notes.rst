@@ -407,16 +407,16 @@ Recorded windows start 0.3 us before TM moves on
 ------------------------------------------------
 Each window of the recordings must start on a multiple of 200 ns so that the bench clocks stay
 aligned, and the sequencer moves its outputs 1 ns after a PH2 edge (100 ns + k * 200 ns). The
-offset and bias windows therefore start 100 ns into RELEASE, and TM changes 301 ns after the
-window starts, not 0.4 us.
+offset and bias windows therefore start in the RELEASE before their step, and TM changes 301 ns
+after the window starts.
 
 Stress bench stopped short of the step changes
 ----------------------------------------------
 Driven by the recorded gain check, the stress bench's 5.4 us ended 1.7 us into READ, because a
 reading now lasts 64 clocks. HOLD release and the change of TM, where three earlier faults of the
 driver were found, were no longer checked. The stress bench now replays the whole sequence from a
-recording with each reading held 8 clocks (14.8 us, 213 CPU seconds at tt and 3.6 V with the
-0.25 ns step, and a raw file of 880 MB).
+recording with each reading held 8 clocks (now 17.2 us, and a raw file of about 1 GB; 213 CPU
+seconds at tt and 3.6 V for the first 14.8 us version with the 0.25 ns step).
 
 Numerical error in the gain bench's figure
 ------------------------------------------
@@ -476,3 +476,20 @@ Stale start states after the readout changes
 The stress bench at ss_cold and 3.6 V, run on the start states from before the readout changes,
 fell back to the transient operating point with the idle bus at 1.97 V, and gave 1.98 V on the
 bus NMOS at the TM = 1 entry. The start states were regenerated before any figure was taken.
+
+VCL lifted past VDDL at the release
+-----------------------------------
+The first clean-clone run of the whole sequence in the stress bench found one forward junction at
+ss_cold and 3.6 V: the p-well of the VCL follower XBUF_NCL, on VCL, 0.14 V above its drain on
+VDDL (1.62 V at that corner). When HOLD fell, the clamps took a bus line at its reading (2.31 V)
+straight to VCL. The bus PMOS passed about 1 mA, the 20 pF on VCL and its PMOS follower could not
+sink it, and VCL rose from 1.40 to 1.76 V within 20 ns.
+
+A first fix returned each clamp to VCL through 4.7 kohm. It cleared ss_cold, but at the entry of
+the gain check at ff_hot and 3.6 V the empty bus then pulled the middle nodes 0.17 V under the
+MIDN p-well on VMNL, and the clamps saw 1.81 V (second clean-clone run). The resistors are gone.
+VCL now has 34 pF of gate-oxide capacitors beside its 20 pF of MIM, and RELEASE lasts 6 clocks
+(1.2 us) instead of 2, so the bus is nearer VCL when TM moves on. VCL then peaks at 1.667 V at
+ss_cold and 3.6 V, 53 mV under the forward limit, and the stress bench at ss_cold, ss_hot and
+ff_hot at 3.6 V finds no forward junction, with 1.761, 1.741 and 1.762 V worst (signoff sim of
+the stress bench on the change, schematic with the extracted OTA core).

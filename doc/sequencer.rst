@@ -71,13 +71,13 @@ does not count as an edge. Each step runs through four states, and step k has TM
    * - RELEASE
      - 0
      - 0
-     - 2
-     - 0.4 us
+     - 6
+     - 1.2 us
      - clamped back to VCL
 
 The steps run in the order 1 (gain check), 2 (offset readout) and 3 (bias readout), and TM
-returns to 0 after step 3. A whole sequence takes 234 clocks (46.8 us). PRE falls and HOLD rises
-on the same edge, and the 0.4 us of RELEASE covers the clamp-level step that the switch
+returns to 0 after step 3. A whole sequence takes 246 clocks (49.2 us). PRE falls and HOLD rises
+on the same edge, and the 1.2 us of RELEASE covers the clamp-level step that the switch
 drivers need before TM moves on (Switch states). The clock counts are the parameters CLAMP_CLOCKS,
 PRECHARGE_CLOCKS, READ_CLOCKS and RELEASE_CLOCKS.
 
@@ -108,7 +108,7 @@ Verification
   reads in normal mode. The offset and bias benches replay windows that start in the RELEASE
   state of the step before theirs.
 - The stress bench replays the whole sequence from a second recording with READ_CLOCKS = 8,
-  which brings TM back to 0 at 14.5 us. A held reading is static, and the checker needs the
+  which brings TM back to 0 at 16.9 us. A held reading is static, and the checker needs the
   step changes, so the shorter reading costs no coverage and keeps the run near 15 us.
 
 Results

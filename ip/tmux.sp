@@ -14,13 +14,9 @@ XTRP VRD TRP MA VMPH sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 
 
 * MIDDLE NODE CLAMPS
 * The clamps hold the middle nodes at VCL, 0.15 V above VMNL, and take the bus down to it
-* through the bus side before TM moves on. Each returns through 4.7 kohm, because a bus at its
-* reading dumped about 1 mA into VCL at the release and lifted it 0.36 V, past VDDL at slow
-* devices and -40 C, where the VCL follower's p-well meets its drain on VDDL.
-XCL1N MA TCN CLA VMNL sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; low Ron against the resistor below
-XRCL1 CLA VCL VSSA sky130_fd_pr__res_high_po_0p35 l=4.3 ; 4.7 kohm, 275 ns with the 50 pF bus
-XCL2N MB TCN CLB VMNL sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; as XCL1N
-XRCL2 CLB VCL VSSA sky130_fd_pr__res_high_po_0p35 l=4.3 ; as XRCL1
+* through the bus side before TM moves on.
+XCL1N MA TCN VCL VMNL sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 1 mA bus discharge at 0.2 V
+XCL2N MB TCN VCL VMNL sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; as XCL1N
 
 * In the bias readout only MA carries a level, and MB would float with ATB1 on it. XCL2R holds
 * MB at VCL from TRN, so it needs no gate net of its own from the driver.

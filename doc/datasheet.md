@@ -77,9 +77,9 @@ Each step runs through four states, counted in PH2 clocks:
 | CLAMP | 0 | 0 | 6 | charges to the clamp level VCL |
 | PRECHARGE | 1 | 0 | 6 | precharged to VDDA/2 |
 | READ | 0 | 1 | 64 | carries the reading |
-| RELEASE | 0 | 0 | 2 | clamped back to VCL |
+| RELEASE | 0 | 0 | 6 | clamped back to VCL |
 
-A whole sequence takes 234 clocks (46.8 us), after which TM returns to 0 and the bus is
+A whole sequence takes 246 clocks (49.2 us), after which TM returns to 0 and the bus is
 released. In the offset readout S3 stays open and the flip-around switch S7 joins S6 in every
 amplify phase. In the bias readout a copy of the bias current is switched on for the whole step,
 and it is off in every other mode. A reset clears every output at once, also in the middle of a
@@ -93,7 +93,36 @@ __CHARACTERISTICS__
 
 ## Curves
 
-__CURVES__
+The curves are drawn by doc/plots/make_plots.py. The step, loop-gain and PSRR curves come from
+plain ngspice runs at tt of the schematic (every block, the OTA core included, from its
+schematic, commit __PLOTCOMMIT__). The gain-error and stress curves come from the sign-off run named
+above, with the OTA core extracted.
+
+![Stage step response](plots/stage_step.png)
+
+The stage at 5 MS/s with full-scale inputs of alternating sign. Each amplify phase starts from
+the reset outputs and moves the differential output by 1 V.
+
+![Loop gains](plots/loop_gain.png)
+
+Differential and common-mode loop gains with the switches frozen in the amplify phase. The
+common-mode curve is an amplify-phase estimate of the switched-capacitor CMFB.
+
+![PSRR](plots/psrr_sweep.png)
+
+Differential PSRR from the sampled outputs under seven 10 mV supply tones at once, for three
+mismatch samples. The stage rejects the supply only through matching, so every curve is a
+mismatch sample.
+
+![Gain error](plots/gain_corners.png)
+
+Closed-loop gain error at the four corners without mismatch, and over the mismatch samples of
+each corner.
+
+![Stress map](plots/stress_map.png)
+
+The 25 most stressed devices over the stress bench at 3.6 V (normal operation at full scale,
+then the whole test sequence), at __STRESSCORNER__, the corner with the highest peak.
 
 ## Layout
 
@@ -106,4 +135,18 @@ extracted was simulated with its extracted netlist in the stage.
 
 ## Open items
 
-__OPEN__
+Every row of the specification is met at the four corners. These items remain, each listed
+with its reason in signoff/pending:
+
+- The plan's switch-driver budgets (100 uA static, 1 ns edges, 1.5 ns non-overlap) are missed
+  at 330 uA, 1.67 ns and 1.24 ns. The specification's power and settling rows are met with the
+  driver as it is.
+- At the crossing of fast devices, 105 C and 3.0 V, which no sign-off corner holds, the gain read
+  through the test mux is 0.30 % off against 0.1 %.
+- At 3.0 V the stress bench finds well junctions forward by up to 0.35 V. The specification's
+  condition is 3.6 V, where there is none.
+- At 1.2 times full scale the Cf plates forward the S4 and S6 wells by up to 0.16 V.
+
+The stretch rows for supply ramps are missed: during a 1 us or 10 us ramp of VDDA some devices
+see up to 3.6 V and many wells are forward. The stage recovers its gain and common mode within
+the rows startup_cm and startup_gain.
