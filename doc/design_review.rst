@@ -26,19 +26,19 @@ Serious findings
      - Bus side is a PMOS with its n-well at VMID + 0.55 V (gate VMID - 1.15 V on, VMID - 0.55 V
        off) beside an NMOS whose deep-n-well p-well is at 0 V while off. Middle nodes clamp to
        VMID - 0.55 V.
-     - stress bench (stress_v, stress_wells): 1.740 to 1.767 V at the four corners and 0 junctions at the four corners at 3.6 V. The idle bus sits 27 mV above 0 V at ff and 105 C (tmux block bench), since TBP is off at VCL
+     - stress bench (stress_v, stress_wells): 1.740 to 1.762 V at the four corners and 0 junctions at the four corners at 3.6 V. The idle bus sits 27 mV above 0 V at ff and 105 C (tmux block bench), since TBP is off at VCL
    * - R2
      - Closing the mux onto 50 pF at 0 V pulls OUTP far below the MID window.
      - serious
      - The bus is precharged to the clamp level, then to VDDA/2 (PRE), before the output side
        closes. The switch drivers decode the order from TM, PRE and HOLD.
-     - stress bench, mux bench (gain_dev_pct): mux_gain 0.0005 to 0.023 %. The bus charge now comes from the driver's own VCL and VPB buffers (design review V5 and V13 below)
+     - stress bench, mux bench (gain_dev_pct): mux_gain 0.002 to 0.018 %. The bus charge now comes from the driver's own VCL and VPB buffers (design review V5 and V13 below)
    * - R3
      - CMFB refresh switches on the control side sit near VDDA - 1 V, above the MID window.
      - serious
      - Control-side switches are in the HI domain (VDDA - 1.7 V to VDDA, NMOS p-well at
        VDDA - 1.7 V).
-     - stress bench: the control-side switches are HI devices, and the worst CMFB device is a control-side PMOS at 1.76 V |VGB| (stress bench, ff_hot, 3.6 V)
+     - stress bench: the control-side switches are HI devices, and the worst CMFB device is a control-side PMOS at 1.75 V |VGB| (stress bench, ff_hot, 3.6 V)
    * - R4
      - Bias readout of a current into 10 Mohm and 50 pF settles only 2.5 % in a step.
      - serious
@@ -46,14 +46,14 @@ Serious findings
        VCL. VRD stays inside VMID +- 0.5 V, and the tester reads I R as ATB0 - ATB1, because
        tmux clamps ATB1 to VCL in the readout.
      - project row bias_readout_settling (biasread bench, whole stage through test step 3):
-       0.011 to 0.060 %; schematic, signoff sim of commit 269fd0a
+       0.011 to 0.060 % at the four corners
    * - R5
      - Loop bench with the switches frozen: VGP, VGN and the CMFB control node have no DC path.
      - serious
      - 1 Gohm from VGP and VGN to VICM. The refresh capacitors are replaced by their average,
        1/(Cr fclk) from OUTP - (VOCM - VCMREF) to the control node for each side, because a
        path to VCMREF alone leaves the output common mode undefined (design notes).
-     - loop bench prints op_err_mv: 1.8 to 3.5 mV at the four corners (design review V11 below)
+     - loop bench prints op_err_mv: 2.8 to 5.6 mV at the four corners (design review V11 below)
    * - R6
      - Transient benches start from a floating operating point and read before the CMFB settles.
      - serious
@@ -82,7 +82,7 @@ Minor findings
      - S2 at VICM with a standard PMOS has no drive.
      - minor
      - S2's PMOS is pfet_01v8_lvt, L = 0.35 um, with its n-well on VICM. The S2 NMOS p-well is on VMPL, which keeps 0.4 V of margin to a low VGP.
-     - stage bench at ss_cold: step_v 1.9999 V at ss_cold
+     - stage bench at ss_cold: step_v 1.9994 V at ss_cold
    * - R9
      - 95 ns phases did not fill the period, and the clocks swung 1.8 V at vddl = 1.62 V.
      - minor
@@ -93,7 +93,7 @@ Minor findings
      - minor
      - Capacitors from unit cap_mim_m3_1 cells, budget 0.075 % for mismatch and 0.03 % for
        settling.
-     - gain bench, gain_error_mismatch: -0.099 to +0.028 % in 40 of 40 runs
+     - gain bench, gain_error_mismatch: -0.080 to +0.038 % in 40 of 40 runs
    * - R11
      - Mux error with 2 kohm of path Ron.
      - minor
@@ -109,12 +109,12 @@ Minor findings
      - minor
      - PMOS cascode gates are referred to VDDA (resistor offsets below VBP) and NMOS cascode
        gates to VSSA, so M9 and M7' together take 0.8 V and the folding nodes sit at 0.63 V.
-     - stress bench, worst device named: the worst OTA devices are M3a' and M4a' at 1.768 V at ss_cold and 3.6 V, under 1.8 V but over the 1.7 V design rule
+     - stress bench, worst device named: the worst OTA devices are M4a' and M3a' at 1.746 V at ss_cold and 3.6 V, under 1.8 V but over the 1.7 V design rule
    * - R14
      - 110 transients fit 30 minutes only below 15 CPU seconds per simulated microsecond.
      - minor
      - Benches stay under 10 us except the 10 us ramp, at a 2 ns print step.
-     - CI log: the clean-clone CI run of commit 55f809f took 802 s of wall time and 82 CPU minutes on 8 cores. The stage bench costs 25 CPU seconds for 4.2 us at tt (5.9 s per simulated microsecond, run alone) (the earlier measurement, with the driver before this review, gave 57 s)
+     - CI log: the clean-clone CI run of commit 70f3041 took 1459 s of wall time and 124 CPU minutes on 8 cores, the stress bench over the whole test sequence being the longest run. The stage bench costs 25 CPU seconds for 4.2 us at tt (5.9 s per simulated microsecond, run alone) (the earlier measurement, with the driver before this review, gave 57 s)
 
 Second reading
 --------------
@@ -134,14 +134,17 @@ Second reading
      - serious
      - Bus NMOS in a deep-n-well p-well: 0 V while off, lifted with its gate (p-well to
        VMID - 1.15 V, gate to VMID + 0.55 V) once the bus has reached the clamp level.
-     - project row mux_gain_ss_cold_3v6 (mux bench at ss_cold, 3.6 V): 0.022 %, met
+     - project row mux_gain_ss_cold_3v6 (mux bench at ss_cold, 3.6 V): 0.0009 %, met
    * - C2
      - HOLD and PRE had no agreed timing, and PRE had to select two precharge levels.
      - serious
      - The switch drivers decode every switch state from TM, PRE and HOLD (doc/switch_states.rst). PRE low with TM set gives the clamp level, PRE high gives
        VDDA/2 from the driver's VPB buffer. HOLD may change only inside PH2, and TM returns to 0 only after a clamp-level
        step of at least 0.3 us. The sequencer must keep these rules.
-     - sequencer not built; listed in signoff/pending
+     - rtl/tmseq.sv keeps these rules, and RELEASE lasts 1.2 us. Rows logic_bench and
+       logic_reset (seq_tb, which checks each rule): 0 failures and 0 unknown outputs. The
+       stress bench replays the whole recorded sequence at 3.6 V (stress_v, stress_wells):
+       1.740 to 1.762 V and 0 junctions at the four corners
    * - C3
      - In the offset readout S3 stays on in PH2 and shorts the outputs through three switches.
      - serious
@@ -150,7 +153,7 @@ Second reading
        so S1 closes only after S7 has opened (doc/switch_states.rst).
      - project rows offset_readout (offset bench): -0.001 to +0.021 mV, and
        offset_phase_margin (loop_offset bench): 69.5 deg at ss_cold to 129 deg at ff_hot; S1
-       closes 3.5 to 6.2 ns after S7 opens (offset bench); schematic, signoff sim of commit 269fd0a
+       closes 3.5 to 6.2 ns after S7 opens (offset bench)
 
 Review of the first stage on transistors
 ----------------------------------------
@@ -174,14 +177,14 @@ the README, unless a block bench or the crossings run is named.
      - The device is gone. Every rail is a tap of one res_high_po string across VDDA, and
        series poly resistors or cascodes on divider taps take the voltage a mirror device
        would see beyond 1.7 V.
-     - stress bench at 3.6 V (stress_v): 1.740 to 1.767 V at the four corners
+     - stress bench at 3.6 V (stress_v): 1.740 to 1.762 V at the four corners
    * - V2
      - 115 devices over 1.8 V in normal operation at tt and 3.6 V, from LO gates and shifter
        stacks ringing past their rails at the clock edges.
      - serious
      - The LO logic runs from VLO = 0.9 VDDL, every pin reaches it through the same 0.9
        divider, the S2 delay is an RC, and every node between series devices has 20 fF of MIM.
-     - stress bench at 3.6 V (stress_v): 1.740 to 1.767 V at the four corners
+     - stress bench at 3.6 V (stress_v): 1.740 to 1.762 V at the four corners
    * - V3
      - S2 PMOS n-wells on VICM forward by 0.31 V when the summing nodes are kicked, S2 NMOS
        p-well on VMPL forward by 0.24 V at the first edge.
@@ -200,8 +203,8 @@ the README, unless a block bench or the crossings run is named.
      - serious
      - Two bus buffers of the driver, VCL for the clamp-level steps and VPB for the precharge,
        carry all bus charge. No domain rail does.
-     - stress bench, gain-check step (stress_v, stress_wells): 1.740 to 1.767 V at the four corners, 0 junctions at the four corners; mux bench
-       (mux_gain): mux_gain 0.0005 to 0.023 %
+     - stress bench, gain-check step (stress_v, stress_wells): 1.740 to 1.762 V at the four corners, 0 junctions at the four corners; mux bench
+       (mux_gain): mux_gain 0.002 to 0.018 %
    * - V6
      - Domain spans followed the poly-resistor corner, up to 1.98 V.
      - serious
@@ -229,7 +232,7 @@ the README, unless a block bench or the crossings run is named.
      - Cr is Cc/2 (the start-up error falls to 0.72 a clock), and VCMREF comes from VBP through
        25 kohm with 4 pF to VDDA. Of the steady error, 2.3 to 5.2 mV is VCMREF under the M9
        balance point (gain bench, balance_mv), the rest refresh charge injection.
-     - ramp bench (startup_cm): 1.6 to 9.2 mV at the four corners for both ramps (was up to 36.9 mV)
+     - ramp bench (startup_cm): 1.9 to 9.2 mV at the four corners for both ramps (was up to 36.9 mV)
    * - V9
      - The README placed deep-n-well p-wells in the OTA, whose NMOS bodies are all on VSSA.
      - minor
@@ -246,17 +249,17 @@ the README, unless a block bench or the crossings run is named.
      - minor
      - A second OTA with its own bias loads the network side of both breaks for the AC runs,
        its outputs copying the real ones. Crossover moved from 29.1 to 26.4 MHz at tt.
-     - loop bench (phase_margin, cmfb_margin): 81.8 to 84.7 deg and 86.9 to 87.0 deg; op_err_mv 2.9 to 4.9 mV
+     - loop bench (phase_margin, cmfb_margin): 84.3 to 85.9 deg and 86.9 to 87.0 deg; op_err_mv 2.8 to 5.6 mV
    * - V12
      - The outputs reset in the sampling phase, so the settling row sees a 1 V move a side.
      - minor
      - Stated beside the settling figure in the README, with the held reverse step.
-     - stage bench (settling): 0.001 to 0.036 mV at the four corners
+     - stage bench (settling): 0.001 to 0.044 mV at the four corners
    * - V13
      - The bus precharge drew its charge from the VOCM pin, which sagged from 1.80 V to 1.37 V.
      - serious
      - The bus is precharged from the driver's own VPB buffer. VOCM only feeds S4 and the CMFB.
-     - stress and mux benches (stress_wells, mux_gain): 0 junctions at the four corners, mux_gain 0.0005 to 0.023 %
+     - stress and mux benches (stress_wells, mux_gain): 0 junctions at the four corners, mux_gain 0.002 to 0.018 %
 
 Switch-driver domain scheme
 ---------------------------

@@ -15,6 +15,7 @@ from pathlib import Path
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.patches import Patch  # noqa: E402
 import numpy as np  # noqa: E402
 from spicelib import RawRead  # noqa: E402
 
@@ -191,9 +192,8 @@ def stress_plot(run):
     for row, device in enumerate(worst):
         quantity, peak = device.worst
         axis.barh(row, peak.value, color=colours.get(quantity.lower(), "tab:gray"))
-    for quantity, colour in colours.items():
-        axis.barh([], [], color=colour, label=f"|{quantity.upper()}|")
-    axis.axvline(1.8, color="k", linestyle="--", linewidth=1, label="1.8 V")
+    handles = [Patch(color=colour, label=f"|{quantity.upper()}|") for quantity, colour in colours.items()]
+    handles.append(axis.axvline(1.8, color="k", linestyle="--", linewidth=1, label="1.8 V"))
     axis.set_yticks(range(len(worst)), [device.mos.name.removeprefix("xdut.") for device in worst],
                     fontsize=7)
     axis.invert_yaxis()
@@ -201,7 +201,7 @@ def stress_plot(run):
     axis.set_xlabel("worst terminal voltage over the run (V)")
     axis.set_title(f"25 most stressed of {len(report.devices)} devices, "
                    f"{report.fwd_wells} forward wells")
-    axis.legend(fontsize=8, loc="lower right")
+    axis.legend(handles=handles, fontsize=8, loc="lower right")
     figure.tight_layout()
     figure.savefig(OUT / "stress_map.png")
 

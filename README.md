@@ -36,58 +36,34 @@ block simulations at each corner. The datasheet is doc/datasheet.md.
 
 ## Results
 
-Every figure below comes from the sign-off run in the clean-clone CI run of 2026-12-25
-(`signoff run signoff/bagstack.toml` in `bash .ci/run`, commit 55f809f), at the corners tt (3.3
-V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 105 C) and ff_hot (3.6 V, 105 C). The OTA core
-is extracted from its layout and every other block is simulated from its schematic with
-estimated wire loads. Mismatch rows give the worst sample of each corner. Every operating point
-of that run was found by plain Newton, with no transient fallback. Open rows and parts are
-listed with their reason in signoff/pending.
-
-| row | bench | limit | tt | ss_cold | ss_hot | ff_hot | status |
-|---|---|---|---|---|---|---|---|
-| function_tt | stage | 1.98 to 2.02 V | 2.0001 V | | | | met |
-| function | stage | 1.98 to 2.02 V | 2.0001 V | 1.9995 V | 1.9994 V | 1.9991 V | met |
-| gain_error | gain | +-0.2 % | +0.006 % | -0.020 % | -0.030 % | -0.033 % | met |
-| gain_error_mismatch | gain, 10 samples | +-0.2 % | -0.048 to +0.027 % | -0.064 to +0.018 % | -0.057 to -0.002 % | -0.076 to -0.006 % | met |
-| settling | stage | 2 mV at 80 ns | 0.001 mV | 0.002 mV | 0.031 mV | 0.036 mV | met |
-| phase_margin | loop | 60 deg | 84.1 deg | 81.8 deg | 84.4 deg | 84.7 deg | met |
-| cmfb_margin | loop, amplify-phase estimate | 50 deg | 86.9 deg | 86.9 deg | 87.0 deg | 86.9 deg | met |
-| psrr | psrr, 8 samples | 55 dB | 77.4 dB | 78.1 dB | 76.7 dB | 76.3 dB | met |
-| stress_v | stress, 3.6 V | 1.8 V | 1.747 V | 1.767 V | 1.740 V | 1.759 V | met |
-| stress_wells | stress, 3.6 V | 0 junctions | 0 | 0 | 0 | 0 | met |
-| mux_gain | mux | 0.1 % | 0.002 % | 0.0005 % | 0.010 % | 0.023 % | met |
-| mux_gain_ss_cold_3v6 | mux, 3.6 V | 0.1 % | | 0.021 % | | | met |
-| power | power | 4 mW | 2.81 mW | | | | met |
-| startup_cm | ramp, 1 and 10 us | 25 mV | 7.9 mV | 9.2 mV | 4.3 mV | 6.8 mV | met |
-| startup_gain | ramp, 1 and 10 us | 20 mV | 0.081 mV | 0.23 mV | 0.10 mV | 0.094 mV | met |
-| ramp_stress_v (stretch) | ramp, 3.6 V | 1.8 V | 3.58 V | 3.61 V | 3.60 V | 3.45 V | missed |
-| ramp_stress_wells (stretch) | ramp, 3.6 V | 0 junctions | 119 | 119 | 105 | 101 | missed |
-| model_agreement, thd | model | 0.05 %, -74 dBc | | | | | not built |
-| logic and flow rows | seq_tb, seq_flow | | | | | | not built |
-
-Each cell is the worst value at that corner (the worst sample for mismatch rows, the worse
-ramp for the ramp rows).
+In the clean-clone CI run of commit 70f3041 (`bash .ci/run`) every row of the specification and
+every project row is met at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V,
+105 C) and ff_hot (3.6 V, 105 C), with the OTA core simulated from its extracted layout and every
+other block from its schematic. The stage's sign-off ends SIGNOFF PASS with 24 of 24 rows, the
+drawn core's SIGNOFF PASS, and every planted fault is caught. The stretch row thd is met on the
+model (-97 dBc worst), and the stretch rows for supply ramps are missed (up to 3.61 V and 139
+forward junctions during a ramp). Every operating point of that run was found by plain Newton,
+with no transient fallback. The datasheet, doc/datasheet.md, gives every figure of that run by
+corner, and signoff/pending lists the items outside the rows that remain open.
 
 The outputs are reset in every sampling phase, so each amplify phase moves every output by up
 to 0.5 V and the differential output by up to 1 V, and the settling row holds as it is worded
-for that step. A held amplify phase with the reverse step (+1 V to -1 V) gave 0.011 mV at
-80 ns at ss_hot with the earlier driver (stage bench with HOLD, schematic). The loop crosses
-over at 27.6 MHz with 84 degrees at tt, and slewing takes under 10 ns.
+for that step.
 
 The plain operating point of the stage wandered from ngspice's cold guess, and gmin stepping
 failed where the switch driver's class-A rails gave way (design review V7). Every clocked bench
-and the loop bench now start Newton from their own solution at the nearest sign-off state,
-written by benches/include/start_state.py (`make start-state`, after any circuit change). In
-the CI run above every operating point converged without the transient fallback.
+and the loop benches start Newton from their own solution at the nearest sign-off state,
+written by benches/include/start_state.py (`make start-state`, after any circuit change).
 
 The crossings of the supply, temperature and passive ranges that the four corners do not hold,
-and the overrange case, were run once outside CI (`make crossings`, `make overrange`) and are
-recorded in doc/crossings.rst. Every row holds at every crossing except two listed cases, both
-at the low end of the supply. At fast devices, 105 C and 3.0 V the gain read through the test
-mux is 0.30 % off (limit 0.1 %), and the stress bench at 3.0 V finds well junctions forward by
-up to 0.35 V, because the switch driver's domain windows scale with VDDA. The specification's
-no-forward-well condition is at 3.6 V, where every corner and crossing has none.
+and the overrange case, were run once outside CI (`make crossings`, `make overrange`) on commit
+55f809f and are recorded in doc/crossings.rst. They were not run again after the readouts, the
+sequencer and the VCL capacitors were added. In that run every row held at every crossing except
+two listed cases, both at the low end of the supply. At fast devices, 105 C and 3.0 V the gain
+read through the test mux was 0.30 % off (limit 0.1 %), and the stress bench at 3.0 V found well
+junctions forward by up to 0.35 V, because the switch driver's domain windows scale with VDDA.
+The specification's no-forward-well condition is at 3.6 V, where every corner and crossing has
+none.
 
 ### Drawn OTA core
 
@@ -98,26 +74,24 @@ a b d c c a, so the three units of each M3a and M4a average to the position of t
 An n-tap ring on CS surrounds the quad's n-well and a p-tap ring on VSSA the mirrors. The core
 measures 948.33 um2, with 165 fF of extracted wiring capacitance. Its own configuration,
 signoff/ota_core.toml, runs DRC (Magic and KLayout), LVS (netgen), extraction and the loop
-bench's phase margin on the extracted core. In the same CI run it ends SIGNOFF PASS, with phase
-margins on the extracted core of 84.1, 81.8, 84.4 and 84.7 degrees at tt, ss_cold, ss_hot and
-ff_hot, and its planted layout fault (a mirror unit drawn on the wrong drain net) is caught by
-LVS.
+bench's phase margin on the extracted core. In the CI run of commit 70f3041 it ends SIGNOFF PASS,
+with phase margins on the extracted core of 85.1, 84.3, 85.9 and 85.0 degrees at tt, ss_cold,
+ss_hot and ff_hot, and its planted layout fault (a mirror unit drawn on the wrong drain net) is
+caught by LVS.
 
 ![ota_core layout](doc/plots/ota_core_layout.png)
 
 ### Run time
 
-The clean-clone run of `bash .ci/run` took 802 s of wall time and 82 CPU minutes on 8 cores,
-of which the stage's sign-off took 683 s and the core's 45 s. Run alone on an idle machine,
-the stage bench takes 25 CPU seconds for 4.2 us at tt (5.9 s per simulated microsecond,
-including its operating point), against a budget of 15, and the stress bench about 80 s at tt,
-because its step is limited to 0.25 ns.
+The clean-clone run of `bash .ci/run` on commit 70f3041 took 1459 s of wall time and 124 CPU
+minutes on 8 cores. The stage's sign-off took 1344 s, of which 767 s for the rows and 577 s for
+the planted faults, and the core's 56 s. The stress bench is the longest run: 17.2 us of the
+whole stage at a step limited to 0.25 ns, which took 268 s at ss_cold and 3.6 V in a signoff sim run beside two others, and the
+cascode fault reruns it at every corner.
 
-The plots doc/plots/stage_step.png and doc/plots/loop_gain.png are drawn by
-doc/plots/make_plots.py from schematic runs at tt of commit 55f809f (every block, the OTA core
-included, from its schematic), and
-doc/plots/ota_core_layout.png by doc/plots/layout_plot.py (`make layout-plot`) from the built
-GDS.
+The plots in doc/plots/ are drawn by doc/plots/make_plots.py (`make plots`, `make signoff-plots`)
+as the datasheet says, and doc/plots/ota_core_layout.png by doc/plots/layout_plot.py
+(`make layout-plot`) from the built GDS.
 
 ## Set-up and use
 

@@ -9,7 +9,23 @@ a switched-capacitor CMFB sets the output common mode. Every switch gate is driv
 domain of its channel. A test mode, stepped by a synthesised sequencer, routes the held output,
 the OTA offset and a copy of the bias current onto a two-wire analog test bus.
 
-__SUMMARY__
+| parameter | typical (tt, 3.3 V, 27 C) | over the four corners | source |
+|---|---|---|---|
+| gain | 4, 0.009 % error | -0.045 to +0.009 % error, -0.080 to +0.038 % with mismatch | schematic, extracted OTA core |
+| settling error 80 ns into the amplify phase, -1 V to +1 V step | 0.002 mV | 0.044 mV at most | schematic, extracted OTA core |
+| phase margin, gain of 4, 2 pF a side | 85.1 deg at 27.5 MHz | 84.3 deg at least | schematic, extracted OTA core |
+| PSRR, DC to 1 MHz, with mismatch | 77.0 dB at least | 76.1 dB at least | schematic, extracted OTA core |
+| power, VDDA, VDDL, clocks and IREF | 2.65 mW | | schematic, extracted OTA core |
+| peak device voltage at 3.6 V, whole test sequence | 1.745 V | 1.762 V, no forward well | schematic, extracted OTA core |
+| output noise, differential (estimate) | 508 uV rms | 590 uV rms at most | model |
+| THD at 2 Vpp | -111 dBc | -97 dBc worst (ss_hot) | model |
+
+Every figure in this datasheet comes from the clean-clone CI run of commit 70f3041
+(`bash .ci/run`, which runs `signoff run signoff/bagstack.toml`) at the corners tt (3.3 V, 27 C),
+ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 105 C) and ff_hot (3.6 V, 105 C), unless another run is
+named. Schematic figures simulate the OTA core from its extracted layout and every other block
+from its schematic with estimated wire loads. Model figures come from the model bench of the same
+run, whose parameters are block simulations at the same corner.
 
 ## Pins
 
@@ -89,13 +105,93 @@ doc/switch_states.rst, and the sequencer in doc/sequencer.rst.
 
 ## Electrical characteristics
 
-__CHARACTERISTICS__
+The table below was written by doc/plots/spec_table.py from spec/values.csv of that run. Each
+cell is the value at that corner, or the least and greatest where the corner has several runs
+(mismatch samples, the two supply ramps). signoff labels the stage's runs schematic, and its
+notes in the same run say that the OTA core alone was simulated from its extracted layout.
+model_agreement compares the model with the gain bench's transient, and thd is a model figure.
+logic_bench to flow_violations are logic and flow figures, run once.
+
+| row | figure | limit | tt | ss_cold | ss_hot | ff_hot | netlist |
+|---|---|---|---|---|---|---|---|
+| function_tt | stage.step_v | 1.98 to 2.02 V | 2 |  |  |  | schematic |
+| function | stage.step_v | 1.98 to 2.02 V | 2 | 1.999 | 1.999 | 1.999 | schematic |
+| gain_error | gain.err_pct | -0.2 to 0.2 % | 0.008935 | -0.02559 | -0.02925 | -0.04505 | schematic |
+| gain_error_mismatch | gain.err_pct | -0.2 to 0.2 % | -0.03364 to 0.03833 | -0.06401 to 0.02179 | -0.06232 to -0.003155 | -0.07985 to -0.01718 | schematic |
+| settling | stage.settle_err_mv | <= 2 mV | 0.0018 | 0.0014 | 0.0343 | 0.0441 | schematic |
+| phase_margin | loop.dm_pm_deg | >= 60 deg | 85.06 | 84.31 | 85.94 | 84.96 | schematic |
+| cmfb_margin | loop.cm_pm_deg | >= 50 deg | 86.91 | 86.89 | 87.02 | 86.97 | schematic |
+| psrr | psrr.psrr_db | >= 55 dB | 77.03 to 90.31 | 78.39 to 90.96 | 76.52 to 90.72 | 76.06 to 88.94 | schematic |
+| stress_v | stress.worst_v | <= 1.8 V | 1.745 | 1.761 | 1.74 | 1.762 | schematic |
+| stress_wells | stress.fwd_wells | <= 0 junctions | 0 | 0 | 0 | 0 | schematic |
+| mux_gain | mux.gain_dev_pct | <= 0.1 % | 0.01763 | 0.002051 | 0.01117 | 0.004503 | schematic |
+| power | power.total_mw | <= 4 mW | 2.652 |  |  |  | schematic |
+| model_agreement | model.agree_pct | <= 0.05 % | 0.02492 | 0.01149 | 0.005665 | 0.0245 | schematic |
+| startup_cm | ramp.cm_err_mv | <= 25 mV | 6.616 to 7.514 | 8.39 to 9.192 | 1.899 to 3.9 | 6.843 to 7.27 | schematic |
+| startup_gain | ramp.vod_err_mv | <= 20 mV | 0.0798 to 0.0811 | 0.1152 to 0.2059 | 0.0999 to 0.1011 | 0.0926 to 0.0937 | schematic |
+| thd (stretch) | model.thd_dbc | <= -74 dBc | -110.9 | -113 | -96.65 | -106.1 | schematic |
+| ramp_stress_v (stretch) | ramp.worst_v | <= 1.8 V | 1.946 to 3.577 | 2.132 to 3.611 | 1.883 to 3.596 | 1.872 to 3.442 | schematic |
+| ramp_stress_wells (stretch) | ramp.fwd_wells | <= 0 junctions | 120 to 132 | 129 to 139 | 98 to 106 | 85 to 109 | schematic |
+| logic_bench | seq_tb.failures | <= 0 failures | 0 |  |  |  | configured |
+| logic_reset | seq_tb.x_outputs | <= 0 outputs | 0 |  |  |  | configured |
+| flow_slack_slow | seq_flow.slack_slow_ns | >= 0 ns | 1.874 |  |  |  | configured |
+| flow_slack_fast | seq_flow.slack_fast_ns | >= 0 ns | 0.302 |  |  |  | configured |
+| flow_violations | seq_flow.violations | <= 0 violations | 0 |  |  |  | configured |
+| mux_gain_ss_cold_3v6 | mux.gain_dev_pct | <= 0.1 % |  | 0.0009 |  |  | schematic |
+| offset_readout | offset.offset_err_mv | -0.25 to 0.25 mV | 0.00125 | 0.0209 | 0.0021 | -0.00072 | schematic |
+| offset_phase_margin | loop_offset.dm_pm_deg | >= 60 deg | 99.13 | 69.48 | 89.12 | 129.1 | schematic |
+| bias_readout_settling | biasread.rd_settle_pct | <= 0.1 % | 0.02125 | 0.05997 | 0.02547 | 0.01136 | schematic |
+
+The project rows at the end are our own. mux_gain_ss_cold_3v6 holds the mux reading at slow
+devices, -40 C and 3.6 V. offset_readout reads a 25 mV input held in the sampling phases through
+the offset readout, which must give 0.8 times it on the bus, and allows 0.25 mV, about 0.23 mV at
+the OTA input. offset_phase_margin is the margin of the flip-around loop at a feedback factor near
+0.9. bias_readout_settling compares the bus with VRD at the end of READ.
+
+### Model
+
+The model (doc/model.rst) takes its parameters from block benches at each corner.
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| gain error, model (%) | -0.016 | -0.014 | -0.024 | -0.021 |
+| gain error, transistors (%) | +0.009 | -0.026 | -0.029 | -0.045 |
+| open-loop gain at zero and worst over +-0.5 V a side (dB) | 97.1, 93.2 | 97.6, 94.2 | 94.2, 83.0 | 94.8, 90.1 |
+| feedback factor, OTA input capacitance (fF) | 0.177, 297 | 0.179, 309 | 0.180, 284 | 0.176, 285 |
+| crossover (MHz), phase margin (deg) | 28.3, 84.2 | 31.0, 84.2 | 23.6, 84.4 | 26.0, 84.2 |
+| slew rate (V/us), slewing of 1 V (ns) | 124, 2.5 | 113, 3.7 | 118, 1.7 | 133, 1.4 |
+| output noise, kT/C and OTA (uV rms, estimate) | 309, 403 | 255, 352 | 323, 440 | 372, 458 |
+| input-referred noise (uV rms, estimate) | 127 | 109 | 137 | 147 |
+
+Noise is an estimate from ngspice's .noise, because ngspice has no periodic noise analysis and its
+devices are silent in transient. The transistor gain error carries about 0.02 % of numerical error
+at the gain bench's default tolerances, and at 105 C the off S5 loads the outputs with about 136 nA
+per volt, which the model leaves out (doc/design_notes.rst).
+
+### Test mode
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| gain read through the mux, deviation (%) | 0.018 | 0.002 | 0.011 | 0.005 |
+| offset reading of a 25 mV input (mV, expected 20) | 20.001 | 20.021 | 20.002 | 19.999 |
+| offset loop crossover (MHz) | 102 | 132 | 94 | 60 |
+| bias reading ATB0 - ATB1 (mV) | 540.0 | 545.0 | 606.3 | 518.0 |
+| bias reading against VRD - VCL (%) | -0.044 | -0.121 | -0.033 | -0.018 |
+| bias readout enable delay after TM = 3 (ns) | 7.1 | 30.5 | 19.7 | 3.9 |
+
+The bias reading is the readout copy (2.5 IREF) times 11 kohm, so it moves with the resistor and
+the copy over the corners, from -5.8 % to +10.2 % against 50 uA times 11 kohm.
+At ss_cold the tester's 10 Mohm draws 0.12 % of the reading across the readout switch path.
+
+The sequencer meets its rows as routed: worst slack 1.874 ns at the slow Liberty corner
+(ss, 100 C, 1.60 V) and 0.302 ns at the fast one (ff, -40 C, 1.95 V), both with a 5 % derate, and
+no routing, antenna or unrouted-net violation.
 
 ## Curves
 
 The curves are drawn by doc/plots/make_plots.py. The step, loop-gain and PSRR curves come from
 plain ngspice runs at tt of the schematic (every block, the OTA core included, from its
-schematic, commit __PLOTCOMMIT__). The gain-error and stress curves come from the sign-off run named
+schematic, commit 2031a81; the later changes, the VCL capacitors and the release timing, act only in test mode). The gain-error and stress curves come from the sign-off run named
 above, with the OTA core extracted.
 
 ![Stage step response](plots/stage_step.png)
@@ -122,7 +218,7 @@ each corner.
 ![Stress map](plots/stress_map.png)
 
 The 25 most stressed devices over the stress bench at 3.6 V (normal operation at full scale,
-then the whole test sequence), at __STRESSCORNER__, the corner with the highest peak.
+then the whole test sequence), at ff_hot, the corner with the highest peak.
 
 ## Layout
 
