@@ -10,7 +10,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from bagstack import model  # noqa: E402
+from bagstack import model, stress  # noqa: E402
 
 SAR_LOAD = 2e-12                 # a side, as in the stage benches
 AMPLIFY_NS = 97.4                # PH2 rises at 1100 ns and the gain bench reads at 1197.4 ns
@@ -28,17 +28,10 @@ class BenchError(Exception):
 
 # NETLIST
 
-def subcircuits(text):
+def subcircuits(path):
     """Every .subckt of a netlist: its ports and its element lines, continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        line = line.split(";")[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        elif line.strip():
-            lines.append(line.strip())
     cells, name = {}, None
-    for line in lines:
+    for line, _ in stress.logical_lines(path):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
@@ -46,7 +39,7 @@ def subcircuits(text):
             cells[name] = {"ports": [w for w in words[2:] if "=" not in w], "body": []}
         elif keyword == ".ends":
             name = None
-        elif name and not line.startswith("*"):
+        elif name:
             cells[name]["body"].append(line)
     return cells
 
@@ -168,7 +161,7 @@ def network(caps):
 def ota_deck(header, netlist, cells, caps):
     if "bias" not in cells:
         raise BenchError("no subcircuit bias in the netlist")
-    ota_ports = subcircuits((ROOT / "ip" / "ota.sp").read_text())["ota"]["ports"]
+    ota_ports = subcircuits(ROOT / "ip" / "ota.sp")["ota"]["ports"]
     bias_line = instance("xbias", "bias", cells["bias"]["ports"], {"VSSA": "0"})
     ota_line = instance("xota", "ota", ota_ports, {"VSSA": "0", "VDDA": "vddo", "VGP": "vgpo",
                                                   "VGN": "vgno", "OUTP": "outpo", "OUTN": "outno"})
@@ -319,7 +312,7 @@ def main():
     run_dir = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    cells = subcircuits(Path(netlist).read_text())
+    cells = subcircuits(netlist)
 
     caps = network(network_capacitances(run_dir, header, cells))
     data = {"temp_c": float(os.environ["SIGNOFF_TEMP"]), "cap_mismatch": 0.0,

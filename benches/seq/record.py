@@ -56,7 +56,6 @@ def windows(found):
                 return time
         raise RuntimeError(f"no such edge in step {step}")
 
-    hold_falls = {step: edge(step, lambda b, a: b[3] == 1 and a[3] == 0) for step in (1, 2, 3)}
     tm_leaves = {step: edge(step, lambda b, a: b[:2] != a[:2]) for step in (1, 2, 3)}
     # The readout windows start in the RELEASE before their step, 0.3 us before TM moves on
     return {
