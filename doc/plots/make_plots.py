@@ -3,6 +3,7 @@
     python doc/plots/make_plots.py step loop psrr     schematic runs at tt (plain ngspice)
     python doc/plots/make_plots.py corners VALUES     gain error from a sign-off run's spec/values.csv
     python doc/plots/make_plots.py stress RUN         stress map from a stress run's folder (run.sp, stress.raw)
+    python doc/plots/make_plots.py ramp RUN           rails and outputs from a ramp run's folder (ramp.raw)
 """
 import csv
 import os
@@ -206,6 +207,37 @@ def stress_plot(run):
     figure.savefig(OUT / "stress_map.png")
 
 
+# Domain rails of the switch driver, in the order they stack from VDDA down
+RAILS = ("vmnh", "vmph", "vhil", "vmnl", "vmpl")
+
+
+def ramp_plot(run):
+    run = Path(run)
+    plot = read(run / "ramp.raw")
+    names = {name.lower() for name in plot.get_trace_names()}
+    time = np.real(plot.get_wave(0)) * 1e6
+    figure, (rails, outputs) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
+    rails.plot(time, np.real(plot.get_wave("v(vdda)")), "k", label="VDDA")
+    for rail in RAILS:
+        trace = f"v(xdut.{rail})"
+        if trace not in names:
+            sys.exit(f"{run / 'ramp.raw'}: no trace {trace}")
+        rails.plot(time, np.real(plot.get_wave(trace)), label=rail.upper())
+    rails.plot(time, np.real(plot.get_wave("v(vddl)")), "k:", label="VDDL")
+    rails.set_ylabel("V")
+    rails.set_title(f"Domain rails and outputs, {run.name} (schematic)", fontsize=10)
+    rails.legend(fontsize=7, ncol=4)
+    for node, label in (("v(outp)", "OUTP"), ("v(outn)", "OUTN"), ("v(vocm)", "VOCM")):
+        outputs.plot(time, np.real(plot.get_wave(node)), label=label)
+    outputs.set_ylabel("V")
+    outputs.set_xlabel("time (us)")
+    outputs.legend(fontsize=7)
+    for axis in (rails, outputs):
+        axis.grid(True)
+    figure.tight_layout()
+    figure.savefig(OUT / "power_up.png")
+
+
 if __name__ == "__main__":
     if len(sys.argv) < 2:
         sys.exit(__doc__)
@@ -213,6 +245,8 @@ if __name__ == "__main__":
         corners_plot(sys.argv[2])
     elif sys.argv[1] == "stress" and len(sys.argv) == 3:
         stress_plot(sys.argv[2])
+    elif sys.argv[1] == "ramp" and len(sys.argv) == 3:
+        ramp_plot(sys.argv[2])
     else:
         plots = {"step": step_plot, "loop": loop_plot, "psrr": psrr_plot}
         unknown = [name for name in sys.argv[1:] if name not in plots]
