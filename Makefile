@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/bagstack.toml
 JOBS ?= 7
 
-.PHONY: setup stage test signoff sizing blocks gds plots signoff-plots layout-plot start-state sequences crossings overrange clean
+.PHONY: setup stage test signoff sizing area blocks gds plots signoff-plots layout-plot start-state sequences crossings overrange clean
 
 $(PY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -27,6 +27,10 @@ signoff: $(PY)
 sizing: $(PY)
 	$(PY) -m sizing.sweep
 	$(PY) -m sizing.size
+
+# device area of each leaf cell from its netlist, with the routing factor in sizing/area.py
+area: $(PY)
+	$(PY) -m sizing.area
 
 # block benches outside sign-off, at tt
 blocks:
