@@ -13,10 +13,13 @@ RPRE pres pre 100
 RHOLD holds hold 100
 
 * KNOWN INPUT
-* The flip-around passes Cs/(Cs + Cf) of the input sampled in the last PH1 before HOLD.
-.param vknown = 25m dump = 0
+* The flip-around passes Cs/(Cs + Cf) of the input sampled in the last PH1 before HOLD, and the
+* OTA's differential input over the readout's feedback factor (Cs + Cf)/(Cs + Cf + Cin), 0.885
+* from the gain loop's 0.177 at tt (the model page, Figures).
+.param vknown = 25m dump = 0 beta_readout = 0.885
 .csparam vknown = {vknown}
 .csparam dump = {dump}
+.csparam beta_readout = {beta_readout}
 VINP inps 0 {vdd/2 + vknown/2}
 VINN inns 0 {vdd/2 - vknown/2}
 RINP inps inp 50
@@ -33,6 +36,7 @@ reset
 * dump = 1 keeps every node for the stress checker, at the stress bench's 0.25 ns step limit
 if dump < 0.5
   save v(atb0) v(atb1) v(outp) v(outn) v(holds) v(xdut.s7n) v(xdut.s7p) v(xdut.p1n) v(xdut.p1p)
+  save v(xdut.vgp) v(xdut.vgn)
   save v(xdut.vmnl) v(xdut.vmnh) v(xdut.vmpl) v(xdut.vmph)
 end
 if dump > 0.5
@@ -43,19 +47,24 @@ else
 end
 
 * READING, 3 us into READ
+* Under mismatch the bus carries the OTA's offset, which the readout exists to show. The error
+* that the readout adds is the reading against an ideal flip-around of this sample's own OTA,
+* whose input the summing nodes give at the same instant.
 meas tran t_hold when v(holds)=0.8 rise=1
 let t_read = t_hold + 3u
 let vbus = v(atb0) - v(atb1)
 let vod = v(outp) - v(outn)
+let vsum = v(xdut.vgp) - v(xdut.vgn)
 meas tran bus_read find vbus at=$&t_read
 meas tran out_read find vod at=$&t_read
-let expected = 0.8*vknown
-let offset_read_mv = 1000*bus_read
-let offset_expected_mv = 1000*expected
+meas tran sum_read find vsum at=$&t_read
+let expected = 0.8*vknown + sum_read/beta_readout
+let offset_read_mv = 1000*(bus_read - 0.8*vknown)
+let ota_input_mv = 1000*sum_read
 let offset_err_mv = 1000*(bus_read - expected)
 let offset_out_err_mv = 1000*(out_read - expected)
 echo "offset_read_mv = $&offset_read_mv"
-echo "offset_expected_mv = $&offset_expected_mv"
+echo "ota_input_mv = $&ota_input_mv"
 echo "offset_err_mv = $&offset_err_mv"
 echo "offset_out_err_mv = $&offset_out_err_mv"
 
