@@ -3,7 +3,8 @@
 Usage: python3 benches/include/start_state.py BENCH OUT [KEEP]   (from the project root)
 
 Runs BENCH once at each corner of the locked limits, at the corner's own supply and at every
-supply that a row sets with `at`, and writes the node voltages of its initial transient
+supply that a locked or project row sets with `at`, and at the supply of each crossing of
+benches/crossings/crossings.toml, and writes the node voltages of its initial transient
 solution as .nodeset lines, for the nodes whose names match the regular expression KEEP (by
 default the device under test and the nets that every stage bench shares). A deck that
 includes OUT must set start_temp from $temp (alterparam and reset), because ngspice gives
@@ -19,20 +20,45 @@ from pathlib import Path
 
 LIMITS = Path("signoff/bagstack.limits.toml")
 CONFIG = Path("signoff/bagstack.toml")
+CROSSINGS = Path("benches/crossings/crossings.toml")
 # internal nodes of the extracted core are named differently from the schematic's
 SKIP = re.compile(r"#|\.xcore\.")
 
 
-def states():
-    limits = tomllib.loads(LIMITS.read_text())
-    supplies = {spec["at"]["vdd"] for spec in limits["spec"] if "vdd" in spec.get("at", {})}
-    found = []
-    for corner in limits["corner"]:
-        for vdd in sorted({corner["vdd"], *supplies}):
-            found.append({"corner": corner["name"], "vdd": vdd, "temp": corner["temp"],
-                          "vddl": corner["params"]["vddl"],
-                          "tag": f"{corner['name']}_{vdd:g}".replace(".", "v")})
-    return found
+def supplies(*configs):
+    return {spec["at"]["vdd"] for config in configs for spec in config.get("spec", [])
+            if "vdd" in spec.get("at", {})}
+
+
+def states(limits=LIMITS, config=CONFIG, crossings=CROSSINGS):
+    """Sign-off corners at their own supply and at every `at` supply of a locked or project
+    row, then the crossings at their own supply."""
+    limits, config, crossings = (tomllib.loads(Path(path).read_text())
+                                 for path in (limits, config, crossings))
+    rows = supplies(limits, config)
+    found = {}
+
+    def add(corner, vdd, temp, vddl):
+        # The choice in the deck goes by temperature and supplies alone, so a crossing that
+        # differs from a corner only in its passives takes that corner's state.
+        key = (temp, vddl, vdd)
+        if key not in found:
+            found[key] = {"corner": corner, "vdd": vdd, "temp": temp, "vddl": vddl,
+                          "tag": f"{corner}_{vdd:g}".replace(".", "v")}
+
+    corners = limits["corner"]
+    for corner in corners:
+        for vdd in sorted({corner["vdd"], *rows}):
+            add(corner["name"], vdd, corner["temp"], corner["params"]["vddl"])
+    for crossing in crossings.get("corner", []):
+        twins = [corner for corner in corners if corner["process"] == crossing["process"]
+                 and corner["temp"] == crossing["temp"]
+                 and corner["params"]["vddl"] == crossing["params"]["vddl"]]
+        if not twins:
+            sys.exit(f"crossing {crossing['name']}: no sign-off corner with its process, "
+                     "temperature and logic supply to run it at")
+        add(twins[0]["name"], crossing["vdd"], crossing["temp"], crossing["params"]["vddl"])
+    return list(found.values())
 
 
 def solution(log):
