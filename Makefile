@@ -69,7 +69,8 @@ start-state: $(PY) gds
 sequences:
 	$(PYTHON) benches/seq/record.py
 
-# shortest bench of each block at the crossings of the ranges, outside CI
+# shortest bench of each block at the crossings of the ranges, outside CI; a case whose deck is
+# not written yet is listed as skipped
 CROSSINGS := benches/crossings/run.sh
 crossings: $(PY)
 	$(CROSSINGS) build/crossings \
@@ -77,8 +78,12 @@ crossings: $(PY)
 	  "gain ss_cold_3v6" "gain ff_hot_3v0" "gain ff_hot_rchigh" "gain ss_cold_rclow" \
 	  "stress ss_cold_3v6" "stress ff_hot_3v0 vdd=3.0" "stress ff_hot_rchigh" "stress ss_cold_rclow vdd=3.6" \
 	  "mux ss_cold_3v6" "mux ff_hot_3v0" "mux ff_hot_rchigh" "mux ss_cold_rclow" \
+	  "stress_normal ff_hot_3v0" "stress_normal ss_cold_rclow" \
 	  "ramp ss_cold_3v6 ramp_us=1" "ramp ff_hot_3v0 ramp_us=1" \
-	  "ramp ff_hot_rchigh ramp_us=1" "ramp ss_cold_rclow ramp_us=1"
+	  "ramp ff_hot_rchigh ramp_us=1" "ramp ss_cold_rclow ramp_us=1" \
+	  "ramp_vddl ss_cold_3v6 ramp_us=1" "ramp_vddl ff_hot_3v0 ramp_us=1" \
+	  "ramp_vddl ff_hot_rchigh ramp_us=1" "ramp_vddl ss_cold_rclow ramp_us=1" \
+	  "brownout ss_cold_3v6" "brownout ff_hot_3v0" "brownout ff_hot_rchigh" "brownout ss_cold_rclow"
 
 # the stage at 1.2 times full scale, once, outside CI
 overrange: $(PY)

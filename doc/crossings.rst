@@ -42,25 +42,35 @@ the crossings too, and it lies outside ``signoff/`` so that CI does not run it.
      - low
      - 1.62 V
 
+The configuration gives the drawn OTA core its layout key, as the sign-off configuration does,
+so every crossing runs the core extracted.
+
 ``make crossings`` runs the list below, several runs at a time, and leaves each run in
 ``build/crossings/``. ``make overrange`` does the same for the overrange case. Each run is
 ``signoff sim benches/crossings/crossings.toml BENCH --corner CROSSING --samples 0`` (with
 ``--at vdd=3.6`` for the stress bench at ss_cold_rclow, ``--at vdd=3.0`` for the stress bench
-at ff_hot_3v0, and ``--at ramp_us=1`` for the ramp bench). The blocks under test are the OTA
-and CMFB (loop), the gain network (gain), the switch drivers and the test mux (stress, mux) and
-the start-up of the whole stage (ramp). The specification asks for no forward well at 3.6 V,
-and the stress bench at 3.0 V goes beyond that, so its result is reported against the same
-checker and listed where it fails.
+at ff_hot_3v0, and ``--at ramp_us=1`` for the two ramp benches). The blocks under test are the
+OTA and CMFB (loop), the gain network (gain), the switch drivers and the test mux (stress, mux)
+and the start-up of the whole stage (ramp). The short normal-mode stress bench (stress_normal)
+runs at the two crossings with VDDA at 3.0 V, and the VDDL ramp (ramp_vddl) and brown-out
+(brownout) benches at every crossing. The run script lists a case as skipped while its bench
+has no deck. The specification asks for no forward well at 3.6 V, and the architecture extends
+that to 3.0 V, so the stress benches at 3.0 V are judged by the same checker.
 
-The start states of the clocked benches are generated at the sign-off corners only
-(doc/design_notes.rst), so a crossing starts Newton from the nearest corner's state. Only the
-loop bench at ff_hot_3v0 then needed ngspice's transient fallback.
+The start states of the clocked benches and the loop benches cover every sign-off corner at
+each supply that a row sets, and each crossing at its own supply, taken at the sign-off corner
+with the same devices, temperature and VDDL. The state is chosen by temperature and supplies
+alone, so a crossing that differs from a corner only in its passives starts from that corner's
+state. Before the crossings were covered, the loop bench at ff_hot_3v0 started from the state
+at 3.6 V and reached its operating point only through ngspice's transient fallback.
 
 Results
 -------
 
-Every figure is from the schematic with the extracted OTA core (``make crossings`` on commit
-55f809f, the circuit of the CI run named in the README). Misses are in bold.
+Every figure is from the schematic (``make crossings`` on commit 55f809f, the circuit of the CI
+run named in the README). That configuration had no layout key for the OTA core yet, so the
+core ran as its schematic without the wire loads that left it when it was drawn. Misses are in
+bold.
 
 .. list-table::
    :header-rows: 1
@@ -181,6 +191,14 @@ We also ran the stress bench at the own supply of the slow corners, 3.0 V, which
 for (``signoff sim signoff/bagstack.toml stress --corner C --at vdd=3.0 --samples 0``, same
 commit). Every device stays under 1.8 V (1.745 V at ss_cold, 1.638 V at ss_hot, 1.743 V at tt),
 but 6, 12 and 27 junctions are forward by more than 0.1 V.
+
+We checked the new cases once with the core's layout key on the circuit of commit 7fa2acd
+(``benches/crossings/run.sh``, schematic with the extracted OTA core, start states covering the
+crossings). The loop bench at ff_hot_3v0 reached its operating point by Newton and gave
+85.2 deg and 87.0 deg (op error 3.6 mV), and at ss_cold_3v6 85.0 deg and 86.9 deg. The short
+stress bench at ff_hot_3v0 kept every device at or under 1.747 V but found 4 junctions forward,
+the same CMFB HI-domain p-wells as below. The whole list was not run again, because the switch
+drivers, the test mux, the bias and the OTA stack were being rebuilt on the new domain scheme.
 
 Failing cases
 -------------
