@@ -11,8 +11,10 @@ VTM1 tm1 0 0
 VPRE pre 0 0
 
 * INPUT, +0.25 V differential for six clocks, then -0.25 V for six
-VINP inps 0 pwl(0 {vdd/2+0.125} 1150n {vdd/2+0.125} 1151n {vdd/2-0.125})
-VINN inns 0 pwl(0 {vdd/2-0.125} 1150n {vdd/2-0.125} 1151n {vdd/2+0.125})
+* input_cm_offset moves the input common mode away from VDDA/2
+.param input_cm_offset = 0
+VINP inps 0 pwl(0 {vdd/2+input_cm_offset+0.125} 1150n {vdd/2+input_cm_offset+0.125} 1151n {vdd/2+input_cm_offset-0.125})
+VINN inns 0 pwl(0 {vdd/2+input_cm_offset-0.125} 1150n {vdd/2+input_cm_offset-0.125} 1151n {vdd/2+input_cm_offset+0.125})
 RINP inps inp 50
 RINN inns inn 50
 
