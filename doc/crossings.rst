@@ -196,8 +196,8 @@ We checked the new cases once with the core's layout key on the circuit of commi
 (``benches/crossings/run.sh``, schematic with the extracted OTA core, start states covering the
 crossings). The loop bench at ff_hot_3v0 reached its operating point by Newton and gave
 85.2 deg and 87.0 deg (op error 3.6 mV), and at ss_cold_3v6 85.0 deg and 86.9 deg. The short
-stress bench at ff_hot_3v0 kept every device at or under 1.747 V but found 4 junctions forward,
-the same CMFB HI-domain p-wells as below. The whole list was not run again, because the switch
+stress bench kept every device at or under 1.747 V at ff_hot_3v0 and 1.721 V at ss_cold_rclow,
+but found 4 and 8 junctions forward, the same CMFB HI-domain p-wells as below. The whole list was not run again, because the switch
 drivers, the test mux, the bias and the OTA stack were being rebuilt on the new domain scheme.
 
 Failing cases
