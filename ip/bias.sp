@@ -77,7 +77,7 @@ XCW VS2NW VSSA sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, holds the wells agai
 XRR VBP VCMREF VSSA sky130_fd_pr__res_high_po_0p35 l=22.9 ; 25 kohm, VCMREF is VBP at DC because M9 balances there
 * The refresh caps pull VCMREF by Cr fclk R times the output CM error while it settles, so R is
 * kept low. VBP takes that charge through its own 2 pF and the diode.
-XCR VDDA VCMREF sky130_fd_pr__cap_mim_m3_1 w=44 l=44 ; 4 pF to VDDA, tracks the supply like M9 and takes the refresh charge
+XCR VDDA VCMREF sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF to VDDA, tracks the supply like M9 and takes the refresh charge
 
 * SWITCH DRIVER CURRENTS
 XRB IBSN NS3 VSSA sky130_fd_pr__res_high_po_0p35 l=119.1 ; 130 kohm, keeps the sink under 1.7 V
@@ -100,11 +100,11 @@ XRM2 VMID VSSA VSSA sky130_fd_pr__res_high_po_0p35 l=183.3 ; 200 kohm
 XCM VMID VSSA sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; 10 pF
 
 * GATE DECOUPLING
-XCBP VDDA VBP sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF
-XCP1 VDDA VCP1 sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF
-XCP2 VDDA VCP2 sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF
-XCN1 VCN1 VSSA sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF
-XCN2 VCN2 VSSA sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF
+XCBP VDDA VBP sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 ; 0.5 pF
+XCP1 VDDA VCP1 sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 ; 0.5 pF
+XCP2 VDDA VCP2 sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 ; 0.5 pF
+XCN1 VCN1 VSSA sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 ; 0.5 pF
+XCN2 VCN2 VSSA sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 ; 0.5 pF
 
 * WIRE LOADS
 CW1 VCN1 VSSA 20f ; estimated route to the OTA
