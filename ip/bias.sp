@@ -25,6 +25,7 @@ XRP3 VCP2 NS1 VSSA sky130_fd_pr__res_high_po_0p35 l=18.3 ; 20 kohm, keeps the si
 XMPF VFD VFD VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.53 l=1 ad=0.7337 as=0.7337 pd=5.64 ps=5.64 ; diode of the feed, 10 uA
 XRF1 VFD VFC VSSA sky130_fd_pr__res_high_po_0p35 l=28.4 ; 31 kohm, VFC sits as far under VFD as VCP1 under VBP
 XRF2 VFC NS2 VSSA sky130_fd_pr__res_high_po_0p35 l=45.8 ; 50 kohm, keeps the sink under 1.7 V
+XCFC VDDA VFC sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 ; 0.5 pF
 
 * PMOS SOURCES
 * The 10 uA sources sit in a narrower model width bin than XMPB, so their widths come from a
@@ -39,16 +40,16 @@ XMPC2 PC2 VFC PS2 PS2 sky130_fd_pr__pfet_01v8 w=7.52 l=0.5 ad=2.181 as=2.181 pd=
 XMPS3 PS3 VFD VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.53 l=1 ad=0.7337 as=0.7337 pd=5.64 ps=5.64 ; IBSP, 10 uA
 XMPC3 PC3 VFC PS3 PS3 sky130_fd_pr__pfet_01v8 w=7.52 l=0.5 ad=2.181 as=2.181 pd=15.62 ps=15.62
 
-XMPS4A PS4 VFD VDDA VDDA sky130_fd_pr__pfet_01v8 w=5.43 l=1 ad=1.575 as=1.575 pd=11.44 ps=11.44 ; readout copy, 50 uA
-XMPS4B PS4 VFD VDDA VDDA sky130_fd_pr__pfet_01v8 w=5.43 l=1 ad=1.575 as=1.575 pd=11.44 ps=11.44
-XMPS4C PS4 VFD VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.53 l=1 ad=0.7337 as=0.7337 pd=5.64 ps=5.64
+XMPS4A PS4 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5.43 l=1 ad=1.575 as=1.575 pd=11.44 ps=11.44 ; readout copy, 50 uA
+XMPS4B PS4 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5.43 l=1 ad=1.575 as=1.575 pd=11.44 ps=11.44
+XMPS4C PS4 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.53 l=1 ad=0.7337 as=0.7337 pd=5.64 ps=5.64
 XRDS PC4 RDP PS4 PS4 sky130_fd_pr__pfet_01v8 w=46.93 l=0.15 ad=13.6097 as=13.6097 pd=94.44 ps=94.44 ; readout enable, 10 mV at 50 uA
 XRDH PC4 RDP VHIL VHIL sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds PC4 at VHIL while the copy is off
-XMPC4A VRD VFC PC4 PC4 sky130_fd_pr__pfet_01v8 w=7.52 l=0.5 ad=2.181 as=2.181 pd=15.62 ps=15.62
-XMPC4B VRD VFC PC4 PC4 sky130_fd_pr__pfet_01v8 w=7.52 l=0.5 ad=2.181 as=2.181 pd=15.62 ps=15.62
-XMPC4C VRD VFC PC4 PC4 sky130_fd_pr__pfet_01v8 w=7.52 l=0.5 ad=2.181 as=2.181 pd=15.62 ps=15.62
-XMPC4D VRD VFC PC4 PC4 sky130_fd_pr__pfet_01v8 w=7.52 l=0.5 ad=2.181 as=2.181 pd=15.62 ps=15.62
-XMPC4E VRD VFC PC4 PC4 sky130_fd_pr__pfet_01v8 w=7.52 l=0.5 ad=2.181 as=2.181 pd=15.62 ps=15.62
+XMPC4A VRD VCP1 PC4 PC4 sky130_fd_pr__pfet_01v8 w=7.52 l=0.5 ad=2.181 as=2.181 pd=15.62 ps=15.62
+XMPC4B VRD VCP1 PC4 PC4 sky130_fd_pr__pfet_01v8 w=7.52 l=0.5 ad=2.181 as=2.181 pd=15.62 ps=15.62
+XMPC4C VRD VCP1 PC4 PC4 sky130_fd_pr__pfet_01v8 w=7.52 l=0.5 ad=2.181 as=2.181 pd=15.62 ps=15.62
+XMPC4D VRD VCP1 PC4 PC4 sky130_fd_pr__pfet_01v8 w=7.52 l=0.5 ad=2.181 as=2.181 pd=15.62 ps=15.62
+XMPC4E VRD VCP1 PC4 PC4 sky130_fd_pr__pfet_01v8 w=7.52 l=0.5 ad=2.181 as=2.181 pd=15.62 ps=15.62
 
 * NMOS LADDER
 XRN3 PC1 VCN2 VSSA sky130_fd_pr__res_high_po_0p35 l=13.7 ; 15 kohm, keeps the cascode under 1.7 V

@@ -27,6 +27,15 @@ XM10C P10 CTRL VDDA VDDA sky130_fd_pr__pfet_01v8 w=18.28 l=1 ad=5.3012 as=5.3012
 XM8P P8 VCP1 P10 P10 sky130_fd_pr__pfet_01v8 w=50.48 l=0.5 ad=14.6392 as=14.6392 pd=101.54 ps=101.54 ; M8', 125 uA
 XM8 OUTN VCP2 P8 P8 sky130_fd_pr__pfet_01v8 w=50.99 l=0.5 ad=14.7871 as=14.7871 pd=102.56 ps=102.56 ; 125 uA
 
+* STACK NODES FOLLOW A SUPPLY RAMP
+* While VDDA rises the PMOS stacks carry almost no current, and the switched network holds the
+* outputs near VDDA/2. These capacitors lift P9 and P7 with the ramp so that no output drain
+* forwards the M7 or M8 n-well. P9 takes the larger one so that P7 never passes it.
+XC9 VDDA P9 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF
+XC10 VDDA P10 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF
+XC7 VDDA P7 sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 ; 0.5 pF
+XC8 VDDA P8 sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 ; 0.5 pF
+
 * WIRE LOADS
 CW1 OUTP VSSA 30f ; estimated output wiring
 CW2 OUTN VSSA 30f ; estimated output wiring
