@@ -493,3 +493,84 @@ VCL now has 34 pF of gate-oxide capacitors beside its 20 pF of MIM, and RELEASE 
 ss_cold and 3.6 V, 53 mV under the forward limit, and the stress bench at ss_cold, ss_hot and
 ff_hot at 3.6 V finds no forward junction, with 1.761, 1.741 and 1.762 V worst (signoff sim of
 the stress bench on the change, schematic with the extracted OTA core).
+
+OTA bias late in a supply ramp
+------------------------------
+In the ramp bench at tt, 3.6 V and 1 us (commit 5131cf7, schematic with the extracted OTA core)
+the ota_core mirror units saw 3.58 V of VGS and VGD at the end of the ramp, and 65 bias and OTA
+devices were over 1.8 V. VCN1 and VCN2 took their current from XMPS1, a mirror of VBP, and VBP
+lagged the ramp behind 2 pF of its own and the 4 pF of VCMREF to VDDA. The OTA tail opened on
+the same VBP while the NMOS ladder still had 4 pF to charge, so VCN1 sat at 0.08 V at 0.8 us
+with the mirror cascodes off, and the tail current lifted G3, G4, FNP and FNN to CS, 2.8 V.
+
+The NMOS ladder and the bias block's own sources now take their current from XMPF, a 10 uA
+diode with only 0.5 pF on its cascode tap (VFD, VFC), which follows the ramp within
+nanoseconds. The gate decoupling of the OTA ladders (VBP, VCP1, VCP2, VCN1, VCN2) is cut from
+2 pF to 0.5 pF and XCR from 4 pF to 1 pF. The larger values delayed the PMOS ladder by about
+0.5 us, which left M0' at 1.91 V of VDS at ss_cold (T0 at VDDA, CS low) and M8 at 1.95 V at
+ss_hot. Cutting the PMOS side alone reversed the race, with G3 at 2.42 V at ss_cold, so both
+sides were cut. The loop, stage, gain, stress, power and psrr rows hold (figures with the
+commit that carries these changes).
+
+Bias readout kicked the feed cascode gate
+-----------------------------------------
+With the readout copy also on VFD and VFC, the stress bench at tt and 3.6 V gave XMPC3 2.46 V
+of VDS when the copy turned on (11.71 us). The five readout cascodes coupled the 1.7 V step of
+PC4 onto the lightly loaded VFC and lifted it by about 0.46 V, which shut the other cascodes
+for a moment. The copy is back on VBP and VCP1, whose OTA gates absorb the step, and VFC has
+0.5 pF to VDDA. The same run then gives 1.745 V worst and no forward junction (development run
+of the stress bench, tt, 3.6 V, schematic with the extracted core).
+
+Output drains forward the M7 n-wells in a ramp
+----------------------------------------------
+Below about 2 V of VDDA the PMOS stacks carry almost nothing, while the switched network holds
+the outputs near VDDA/2. P7 lagged below OUTP, and the M7 drain junction into its own n-well
+was forward by 0.19 V at tt in a 1 us ramp and by 0.14 to 0.18 V at ss_hot and ff_hot in a
+10 us ramp. P9 and P10 now have 1 pF and P7 and P8 0.5 pF of MIM to VDDA, which lift them with
+the ramp (P9 more, so that P7 never passes it). No M7 or M8 junction is forward in the eight
+ramp runs. The CM loop margin falls from 86.3 to 71.9 degrees at ss_cold (loop bench), the
+differential margin is unchanged at 84.3 degrees.
+
+Supply ramps: bias and OTA devices
+----------------------------------
+The ramp bench at 3.6 V, schematic with the extracted core, on commit 140263f. Only the devices
+of the bias block and the OTA are counted here. The switch driver, mux, gain network and CMFB
+are being rebuilt on the new domain rails and are not part of these figures.
+
+======== ======= ===================== =============================== =========
+corner   ramp    worst device          cause                           forward
+======== ======= ===================== =============================== =========
+tt       1 us    XRDH, XRDS 2.08 V     RDP at VDDA, VHIL 1.53 V        1
+tt       10 us   XRDH, XRDS 1.75 V     same                            1
+ss_cold  1 us    XRDH, XRDS 2.05 V     same                            1
+ss_cold  10 us   input quad 2.08 V     output CM 0.57 V over VOCM      1
+ss_hot   1 us    XRDH, XRDS 2.14 V     RDP at VDDA, VHIL low           1
+ss_hot   10 us   XRDH, XRDS 1.76 V     same                            1
+ff_hot   1 us    XRDH, XRDS 1.86 V     same                            1
+ff_hot   10 us   XRDH, XRDS 1.74 V     same                            1
+======== ======= ===================== =============================== =========
+
+Every remaining figure comes from the switch driver's levels. VHIL settles 0.2 to 0.4 V under
+VDDA - 1.7 V for about 1.5 us after a 1 us ramp, so the readout enable and its holder see
+RDP - VHIL. The forward junction in every run is the drain of XRDH in its VHIL p-well (0.21 to
+0.54 V, while VDDA is 0.6 to 1.3 V): RDP is still low there, VCL is still at 0 V, and the
+readout cascodes take PC4 down to VRD. At ss_cold in the 10 us ramp both HI refresh phases of
+the CMFB sit at VDDA together from 6 to 8 us, the output CM drifts 0.57 V over VOCM, and the
+amplify phase lifts the summing nodes and CS with it. Without these, the worst bias or OTA
+device is 1.73 V (tt, 10 us, the input quad while VDDA passes 2.4 V) and no junction is
+forward. The start-up rows hold in all eight runs: cm_err_mv 2.1 to 8.7, vod_err_mv at most
+0.13.
+
+Brown-out
+---------
+The brownout bench holds VDDA at 3.6 V for 3 us with the clocks running, takes it to 0 V in
+1 us with VDDL, IREF and the clocks present, and stays at 0 V for 3 us. On commit 140263f at
+tt, ss_cold and ff_hot, no bias or OTA device passes 1.8 V (1.70 V worst, XRDH and XRDS), but
+22 to 27 of their junctions are forward, and the whole stage has 161 to 187. Every one of them
+is charge stored on a node with no path to VSSA once VDDA has gone: the 2 pF output loads
+drain through the M7, M7' and M9 junctions into VDDA, VICM (10 pF), the NMOS ladder and the
+readout's VRD drain through the cascode and source junctions of the bias PMOS (0.3 to 0.65 V).
+The OTA cannot discharge its own outputs, because the mirrors lose their gate drive with the
+tail. A fix needs a detector of VDDA in the VDDL domain that closes NMOS discharge switches on
+the outputs, the summing nodes, VICM, VMID and the domain rails, and it spans blocks beyond the
+bias and the OTA. It is open and listed.
