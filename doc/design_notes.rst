@@ -565,8 +565,8 @@ Brown-out
 ---------
 The brownout bench holds VDDA at 3.6 V for 3 us with the clocks running, takes it to 0 V in
 1 us with VDDL, IREF and the clocks present, and stays at 0 V for 3 us. On commit 140263f at
-tt, ss_cold and ff_hot, no bias or OTA device passes 1.8 V (1.70 V worst, XRDH and XRDS), but
-22 to 27 of their junctions are forward, and the whole stage has 161 to 187. Every one of them
+the four corners, no bias or OTA device passes 1.8 V (1.70 V worst, XRDH and XRDS), but 22 to
+59 of their junctions are forward, and the whole stage has 115 to 190. Every one of them
 is charge stored on a node with no path to VSSA once VDDA has gone: the 2 pF output loads
 drain through the M7, M7' and M9 junctions into VDDA, VICM (10 pF), the NMOS ladder and the
 readout's VRD drain through the cascode and source junctions of the bias PMOS (0.3 to 0.65 V).

@@ -19,9 +19,10 @@ XRP2 VCP1 VCP2 VSSA sky130_fd_pr__res_high_po_0p35 l=15.6 ; 17 kohm, puts 0.34 V
 XRP3 VCP2 NS1 VSSA sky130_fd_pr__res_high_po_0p35 l=18.3 ; 20 kohm, keeps the sink under 1.7 V
 
 * NMOS LADDER FEED
-* The NMOS ladder takes its current from a diode of its own with no decoupling, which follows a
-* supply ramp within nanoseconds. VBP lags a ramp behind its decoupling to VDDA, and VCN1 and
-* VCN2 must be up before the OTA tail that VBP opens.
+* The NMOS ladder and the block's own sources take their current from a diode of their own,
+* lightly loaded, which follows a supply ramp within nanoseconds. VCN1 and VCN2 must be up
+* before VBP opens the OTA tail, or the tail lifts the mirror gates G3 and G4 to VDDA. The
+* readout copy stays on VBP and VCP1, because its enable step kicked VFC by 0.46 V.
 XMPF VFD VFD VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.53 l=1 ad=0.7337 as=0.7337 pd=5.64 ps=5.64 ; diode of the feed, 10 uA
 XRF1 VFD VFC VSSA sky130_fd_pr__res_high_po_0p35 l=28.4 ; 31 kohm, VFC sits as far under VFD as VCP1 under VBP
 XRF2 VFC NS2 VSSA sky130_fd_pr__res_high_po_0p35 l=45.8 ; 50 kohm, keeps the sink under 1.7 V
@@ -77,7 +78,7 @@ XCW VS2NW VSSA sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, holds the wells agai
 * CMFB REFERENCE
 XRR VBP VCMREF VSSA sky130_fd_pr__res_high_po_0p35 l=22.9 ; 25 kohm, VCMREF is VBP at DC because M9 balances there
 * The refresh caps pull VCMREF by Cr fclk R times the output CM error while it settles, so R is
-* kept low. VBP takes that charge through its own 2 pF and the diode.
+* kept low. VBP takes that charge through the diode.
 XCR VDDA VCMREF sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF to VDDA, tracks the supply like M9 and takes the refresh charge
 
 * SWITCH DRIVER CURRENTS
@@ -101,6 +102,8 @@ XRM2 VMID VSSA VSSA sky130_fd_pr__res_high_po_0p35 l=183.3 ; 200 kohm
 XCM VMID VSSA sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; 10 pF
 
 * GATE DECOUPLING
+* Kept at 0.5 pF so that both ladders charge within a 1 us supply ramp. With 2 pF on each gate
+* and 4 pF on VCMREF the PMOS ladder trailed the ramp by 0.5 us.
 XCBP VDDA VBP sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 ; 0.5 pF
 XCP1 VDDA VCP1 sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 ; 0.5 pF
 XCP2 VDDA VCP2 sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 ; 0.5 pF
