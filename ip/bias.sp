@@ -45,7 +45,9 @@ XMPS4A PS4 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5.43 l=1 ad=1.575 as=1.575 pd
 XMPS4B PS4 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5.43 l=1 ad=1.575 as=1.575 pd=11.44 ps=11.44
 XMPS4C PS4 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.53 l=1 ad=0.7337 as=0.7337 pd=5.64 ps=5.64
 XRDS PC4 RDP PS4 PS4 sky130_fd_pr__pfet_01v8 w=46.93 l=0.15 ad=13.6097 as=13.6097 pd=94.44 ps=94.44 ; readout enable, 10 mV at 50 uA
-XRDH PC4 RDP VHIL VHIL sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds PC4 at VHIL while the copy is off
+XRDH PC4 RDP VBP VBP sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds PC4 at VBP while the copy is off
+XCRS VDDA PS4 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF
+XCRD VDDA PC4 sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; 0.25 pF
 XMPC4A VRD VCP1 PC4 PC4 sky130_fd_pr__pfet_01v8 w=7.52 l=0.5 ad=2.181 as=2.181 pd=15.62 ps=15.62
 XMPC4B VRD VCP1 PC4 PC4 sky130_fd_pr__pfet_01v8 w=7.52 l=0.5 ad=2.181 as=2.181 pd=15.62 ps=15.62
 XMPC4C VRD VCP1 PC4 PC4 sky130_fd_pr__pfet_01v8 w=7.52 l=0.5 ad=2.181 as=2.181 pd=15.62 ps=15.62
@@ -91,9 +93,11 @@ XRS PC3 IBSP VSSA sky130_fd_pr__res_high_po_0p35 l=91.6 ; 100 kohm, keeps the ca
 * the level of the clamped middle node beside it. A resistor to VSSA would leave VRD at 0 V and
 * forward the p-well of the readout NMOS. VRD must stay under VMPH by 0.1 V with high
 * resistors at 105 C and 3.0 V, hence 11 kohm.
-* While the copy is off, XRDH holds the node between the enable and the cascodes at VHIL, so
+* While the copy is off, XRDH holds the node between the enable and the cascodes at VBP, so
 * that the 2.2 V from VDDA down to VCL is shared. Left floating, that node sank to VRD at
-* ss -40 C and 3.6 V, put 2.6 V across the enable and forwarded the cascode wells.
+* ss -40 C and 3.6 V, put 2.6 V across the enable and forwarded the cascode wells. VBP, not
+* VHIL, is the holding level, because VHIL settles late after a supply ramp and is up before
+* RDP in it. The cascodes stay off at VBP - VCP1 = 0.31 V.
 XRD2 VRD VCL VSSA sky130_fd_pr__res_high_po_0p35 l=10.09 ; 11 kohm, 0.55 V at 50 uA
 
 * MID SUPPLY
