@@ -46,8 +46,8 @@ XMPS4B PS4 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5.43 l=1 ad=1.575 as=1.575 pd
 XMPS4C PS4 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.53 l=1 ad=0.7337 as=0.7337 pd=5.64 ps=5.64
 XRDS PC4 RDP PS4 PS4 sky130_fd_pr__pfet_01v8 w=46.93 l=0.15 ad=13.6097 as=13.6097 pd=94.44 ps=94.44 ; readout enable, 10 mV at 50 uA
 XRDH PC4 RDP VBP VBP sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds PC4 at VBP while the copy is off
-XCRS VDDA PS4 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF
-XCRD VDDA PC4 sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; 0.25 pF
+XCRS VDDA PS4 sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; 0.25 pF
+XCRD VDDA PC4 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 0.1 pF
 XMPC4A VRD VCP1 PC4 PC4 sky130_fd_pr__pfet_01v8 w=7.52 l=0.5 ad=2.181 as=2.181 pd=15.62 ps=15.62
 XMPC4B VRD VCP1 PC4 PC4 sky130_fd_pr__pfet_01v8 w=7.52 l=0.5 ad=2.181 as=2.181 pd=15.62 ps=15.62
 XMPC4C VRD VCP1 PC4 PC4 sky130_fd_pr__pfet_01v8 w=7.52 l=0.5 ad=2.181 as=2.181 pd=15.62 ps=15.62
