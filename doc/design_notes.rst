@@ -509,8 +509,7 @@ nanoseconds. The gate decoupling of the OTA ladders (VBP, VCP1, VCP2, VCN1, VCN2
 2 pF to 0.5 pF and XCR from 4 pF to 1 pF. The larger values delayed the PMOS ladder by about
 0.5 us, which left M0' at 1.91 V of VDS at ss_cold (T0 at VDDA, CS low) and M8 at 1.95 V at
 ss_hot. Cutting the PMOS side alone reversed the race, with G3 at 2.42 V at ss_cold, so both
-sides were cut. The loop, stage, gain, stress, power and psrr rows hold (figures with the
-commit that carries these changes).
+sides were cut.
 
 Bias readout kicked the feed cascode gate
 -----------------------------------------
@@ -531,44 +530,84 @@ the ramp (P9 more, so that P7 never passes it). No M7 or M8 junction is forward 
 ramp runs. The CM loop margin falls from 86.3 to 71.9 degrees at ss_cold (loop bench), the
 differential margin is unchanged at 84.3 degrees.
 
+Readout holder on a late rail
+-----------------------------
+XRDH held PC4 at VHIL while the copy was off. VHIL settles 0.2 to 0.4 V under VDDA - 1.7 V for
+about 1.5 us after a 1 us ramp, so XRDH and XRDS saw 1.86 to 2.14 V at every corner, and early
+in the ramp, with RDP still low and VCL at 0 V, the cascodes took PC4 down to VRD and the drain
+of XRDH was forward in its VHIL p-well by 0.21 to 0.54 V. XRDH now holds PC4 at VBP, 1.3 to
+1.4 V under VDDA, with its p-well on VBP. PS4 has 0.25 pF and PC4 0.1 pF of MIM to VDDA, so
+that in a ramp PC4 stays between VBP and PS4. With 1 pF on PS4 the charge it dumped when the
+copy turned on lifted VRD 0.26 V over VMPH (stress bench, tt and ff_hot, 3.6 V).
+
+Note that the readout cascodes are held at VBP - VCP1 = 0.31 V, and at ff_hot they leak about
+1 uA from VBP into VRD. CTRL moves by 7 mV and the gain bench's error at ff_hot from -0.043 %
+to -0.058 %. A holder at VCP1 would stop the leak but puts 1.74 V on XRDH and XRDS at ss_cold.
+
 Supply ramps: bias and OTA devices
 ----------------------------------
-The ramp bench at 3.6 V, schematic with the extracted core, on commit 140263f. Only the devices
+The ramp bench at 3.6 V, schematic with the extracted core, on commit 42e9262 (the 1 us runs
+at tt, ss_cold, ss_hot and ff_hot and the 10 us runs at ss_hot and ff_hot repeated on ce78f17
+with the same result within 10 mV). Only the devices
 of the bias block and the OTA are counted here. The switch driver, mux, gain network and CMFB
 are being rebuilt on the new domain rails and are not part of these figures.
 
-======== ======= ===================== =============================== =========
-corner   ramp    worst device          cause                           forward
-======== ======= ===================== =============================== =========
-tt       1 us    XRDH, XRDS 2.08 V     RDP at VDDA, VHIL 1.53 V        1
-tt       10 us   XRDH, XRDS 1.75 V     same                            1
-ss_cold  1 us    XRDH, XRDS 2.05 V     same                            1
-ss_cold  10 us   input quad 2.08 V     output CM 0.57 V over VOCM      1
-ss_hot   1 us    XRDH, XRDS 2.14 V     RDP at VDDA, VHIL low           1
-ss_hot   10 us   XRDH, XRDS 1.76 V     same                            1
-ff_hot   1 us    XRDH, XRDS 1.86 V     same                            1
-ff_hot   10 us   XRDH, XRDS 1.74 V     same                            1
-======== ======= ===================== =============================== =========
+======== ======= ================================ =========
+corner   ramp    worst bias or OTA device         forward
+======== ======= ================================ =========
+tt       1 us    XMPC2 1.58 V                     0
+tt       10 us   input quad 1.74 V                0
+ss_cold  1 us    M8 1.71 V                        0
+ss_cold  10 us   input quad 2.08 V                5
+ss_hot   1 us    XMPC4 1.72 V                     0
+ss_hot   10 us   M5 1.67 V (VGB)                  0
+ff_hot   1 us    XMPC4 1.72 V                     0
+ff_hot   10 us   XMNS2 1.63 V                     0
+======== ======= ================================ =========
 
-Every remaining figure comes from the switch driver's levels. VHIL settles 0.2 to 0.4 V under
-VDDA - 1.7 V for about 1.5 us after a 1 us ramp, so the readout enable and its holder see
-RDP - VHIL. The forward junction in every run is the drain of XRDH in its VHIL p-well (0.21 to
-0.54 V, while VDDA is 0.6 to 1.3 V): RDP is still low there, VCL is still at 0 V, and the
-readout cascodes take PC4 down to VRD. At ss_cold in the 10 us ramp both HI refresh phases of
-the CMFB sit at VDDA together from 6 to 8 us, the output CM drifts 0.57 V over VOCM, and the
-amplify phase lifts the summing nodes and CS with it. Without these, the worst bias or OTA
-device is 1.73 V (tt, 10 us, the input quad while VDDA passes 2.4 V) and no junction is
-forward. The start-up rows hold in all eight runs: cm_err_mv 2.1 to 8.7, vod_err_mv at most
-0.13.
+The ss_cold 10 us case fails on the switch driver's levels. Both HI refresh phases of the CMFB
+sit at VDDA together from 6 to 8 us, the output CM drifts 0.57 V over VOCM, and the amplify
+phase lifts the summing nodes and CS with it (the quad reaches 2.08 V at 8.4 us). RDP is low,
+so the readout copy is on, from about 1.5 to 6.4 us, and when it turns off VRD is kicked to
+1.11 V from the mux side while PC4 drops to VBP, 0.96 V, which forwards the five readout
+cascode wells by 0.15 V. The values over 1.7 V at 1 us are M8 after the ramp, when the
+switched network takes OUTN to 0.89 V, and the readout cascodes while VCL is still low. The
+start-up rows hold in all eight runs: cm_err_mv 2.2 to 8.8, vod_err_mv at most 0.13.
+
+Locked rows after the ramp changes
+----------------------------------
+Schematic with the extracted OTA core, commit ce78f17, no mismatch unless a sample count is
+given.
+
+=================== ==================== ============================================
+row                 corners              figure
+=================== ==================== ============================================
+phase_margin        four                 84.3 deg worst (ss_cold)
+cmfb_margin         four                 72.0 deg worst (ss_cold), 86.3 before
+function            four                 1.9989 V worst (ff_hot)
+settling            four                 0.079 mV worst (ss_hot)
+gain_error          four                 -0.058 % worst (ff_hot)
+stress_v            tt, ff_hot at 3.6 V  1.745 V, 1.759 V
+stress_wells        tt, ff_hot at 3.6 V  0 at tt, 2 at ff_hot (see below)
+power               tt                   2.70 mW
+psrr                tt, 2 samples        77.6 dB worst, 87.8 dB on commit 140263f
+bias_readout        tt                   0.021 %
+=================== ==================== ============================================
+
+The two junctions at ff_hot are the TM decoder node tm2_n of the switch driver, 0.1046 V under
+VSSA at 16.902 us when TM0 and TM1 fall together. The bias nodes are static at that instant,
+and on commit f45b3cf the same node reached only 0.047 V, so the figure follows the placement
+of the time step on that edge.
 
 Brown-out
 ---------
 The brownout bench holds VDDA at 3.6 V for 3 us with the clocks running, takes it to 0 V in
-1 us with VDDL, IREF and the clocks present, and stays at 0 V for 3 us. On commit 140263f at
-the four corners, no bias or OTA device passes 1.8 V (1.70 V worst, XRDH and XRDS), but 22 to
-59 of their junctions are forward, and the whole stage has 115 to 190. Every one of them
-is charge stored on a node with no path to VSSA once VDDA has gone: the 2 pF output loads
-drain through the M7, M7' and M9 junctions into VDDA, VICM (10 pF), the NMOS ladder and the
+1 us with VDDL, IREF and the clocks present, and stays at 0 V for 3 us. On commit ce78f17 at
+the four corners, no bias or OTA device passes 1.7 V (1.67 V worst, the VGB of M5), but 22 to
+26 of their junctions are forward, and the whole stage has 118 to 187, with 1.86 to 1.95 V on
+switches and shifters of the other blocks. Each forward junction of the bias and the OTA is
+charge stored on a node with no path to VSSA once VDDA has gone. The 2 pF output loads drain
+through the M7, M7' and M9 junctions into VDDA, VICM (10 pF), the NMOS ladder and the
 readout's VRD drain through the cascode and source junctions of the bias PMOS (0.3 to 0.65 V).
 The OTA cannot discharge its own outputs, because the mirrors lose their gate drive with the
 tail. A fix needs a detector of VDDA in the VDDL domain that closes NMOS discharge switches on
