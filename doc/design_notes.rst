@@ -543,7 +543,7 @@ copy turned on lifted VRD 0.26 V over VMPH (stress bench, tt and ff_hot, 3.6 V).
 Note that the readout cascodes are held at VBP - VCP1 = 0.31 V, and at ff_hot they leak about
 1 uA from VBP into VRD. CTRL moves by 7 mV and the gain bench's error at ff_hot from -0.043 %
 to -0.058 %. The psrr row at tt (two samples) falls from 87.8 dB to 77.6 dB with the holder
-on VBP, because VRD, which moves with VCL, now reaches VBP through the cascode capacitances. A
+on VBP. The path is not yet traced; VRD follows VCL and now sits one cascode from VBP. A
 holder at VCP1 would stop the leak but puts 1.74 V on XRDH and XRDS at ss_cold.
 
 Supply ramps: bias and OTA devices
