@@ -493,3 +493,80 @@ VCL now has 34 pF of gate-oxide capacitors beside its 20 pF of MIM, and RELEASE 
 ss_cold and 3.6 V, 53 mV under the forward limit, and the stress bench at ss_cold, ss_hot and
 ff_hot at 3.6 V finds no forward junction, with 1.761, 1.741 and 1.762 V worst (signoff sim of
 the stress bench on the change, schematic with the extracted OTA core).
+
+Domain windows that scaled with VDDA
+------------------------------------
+Every domain rail was a tap of one resistor string across VDDA, so each span was 34/72 of
+VDDA. At 3.0 V the MID window was VMID +- 0.458 V against +-0.5 V of output, and the stress
+bench at 3.0 V found 6 to 27 forward junctions (worst 0.35 V at ss_cold), while gain_error read
+-0.232 % at ff, 105 C and 3.0 V. The followers of VMNL, VMPL and VCL also had their drains on
+VDDL, so with VDDL absent and VDDA at 3.6 V they pulled their rails to 0 V and left the MIDP
+latches without a defined state.
+
+The rails now come from a current of exactly VDDL/R0. An amplifier in the VDDA domain holds
+x_ref at VDDL (sensed on a gate) across R0 = 180 kohm, and copies of the 10 uA flow through a
+rail string of the same resistor pinned at VMID and through a HI string under VDDA. Each level is
+VMID or VDDA plus a whole number of hundredths of VDDL (see Switch states). VMID and the
+reference floor are taps of a 200 kohm string across VDDA inside swdrv. The followers keep their
+replica diodes, take their current from a resistor-fed master on VDDA, so they are biased as
+soon as VDDA rises, and drain into VDDA through cascodes whose gates sit on VMNH. No rail, bus
+buffer or shifter bias takes current from VDDL. The reference draws its 10 uA from VDDA. VDDL
+feeds only the gates of the reference input, of the shifter cascodes and of the detectors below.
+
+The first cut ran the string at 4 uA with a 50 kohm VMID tap, and the replica and balance
+currents of each tap came from two separate resistor-fed masters (1.79 and 2.24 uA). The
+difference, 0.45 uA a tap, pulled VMID 120 mV low (swdrv block bench, tt, development run). The
+PMOS master now copies the NMOS one. Replica units of half width sat in another model bin and
+gave 1.31 and 1.03 uA against 1.13 uA, so the units stay at 8 um. With the string at 10 uA the
+remaining imbalance of 20 to 60 nA a tap moves a rail by under 10 mV. The HI sink first ran at
+the VDS that VDDA gave it and made the HI span 2 % long at 3.3 V. A diode stacked on the NMOS
+master now biases a cascode that holds the sink at the master's VDS. At ss, -40 C and 3.0 V the
+string currents still read 2 to 3 % low, because the PMOS copies sit at a lower VSD than the
+master, so the MID window is set at +-0.36 VDDL (0.583 V at VDDL = 1.62 V) and the spans at
+0.94 VDDL (1.69 V at 1.8 V).
+
+The decoupling of each rail is sized to the 30 mV an edge of the budget. A MID rail has half of
+its capacitors to VDDA and half to VSSA, so that a VDDA edge moves it as it moves VMID, and VHIL
+decouples to VDDA. The gate-oxide capacitors on VCL kept it under VDDL, the drain of its old
+follower, and are gone. Droop is the peak-to-peak over 60 ns after each edge pair in the swdrv
+block bench (tt, 3.3 V, development run, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rail
+     - MIM
+     - Droop
+   * - VMNH
+     - 22.5 pF
+     - 27.8 mV
+   * - VMNL
+     - 22.5 pF
+     - 28.0 mV
+   * - VMPH
+     - 30 pF
+     - 29.9 mV
+   * - VMPL
+     - 30 pF
+     - 29.9 mV
+   * - VHIL
+     - 16 pF
+     - 28.7 mV
+   * - VCL, VPB
+     - 10 pF each
+     - carry bus charge only
+
+Driver with VDDL absent
+-----------------------
+With VDDL at 0 V the LO domain is dead, both inputs of every MIDP shifter are low and its VDDL
+cascodes are off, so each latch needs a default. The reference takes 15/36 of VDDA as a floor,
+which keeps the spans at 0.39 VDDA (1.42 V at 3.6 V) and every stack biased. Holding every
+switch open was tried first. The OTA outputs then had no DC path and stood at 2.79 V in the
+operating point of the VDDL ramp bench (tt, 3.6 V), 0.6 V over the MIDP n-wells, and ATB0 was
+charged to 2.68 V through a bus NMOS whose gate rested on VMPL. The driver now rests in the
+state from which every bench starts: long NMOS on the latch nodes leave P1 and P2 on and S3 and
+S7 off, so S4, S5 and S6 hold the outputs at VOCM, the refresh switches hold CTRL at VCMREF, and
+S1 never meets S3. Two VDDL detectors, an NMOS with its gate on VLO against a weak load, take
+TBN and TBW to 0 V and turn the middle-node clamps on. S2 stays on, because its PMOS gate can
+only be pulled up by the LO supply. Once VDDL is up and before the clocks start, every switch is
+open and the stage holds its state on its capacitors.
