@@ -105,7 +105,7 @@ meas tran vddl_mean avg v(vddl) from=250n to=650n
 let vmnh_err_mv = 1000 * (vmnh_mean - vdda_mean/2 - 0.58*vddl_mean)
 let vmnl_err_mv = 1000 * (vmnl_mean - vdda_mean/2 + 0.36*vddl_mean)
 let vmph_err_mv = 1000 * (vmph_mean - vdda_mean/2 - 0.36*vddl_mean)
-let vmpl_err_mv = 1000 * (vmpl_mean - vdda_mean/2 + 0.58*vddl_mean)
+let vmpl_err_mv = 1000 * (vmpl_mean - vdda_mean/2 + 0.56*vddl_mean)
 let vhil_err_mv = 1000 * (vhil_mean - vdda_mean + 0.94*vddl_mean)
 
 * STATIC CURRENT
