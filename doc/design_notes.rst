@@ -523,7 +523,10 @@ the VDS that VDDA gave it and made the HI span 2 % long at 3.3 V. A diode stacke
 master now biases a cascode that holds the sink at the master's VDS. At ss, -40 C and 3.0 V the
 string currents still read 2 to 3 % low, because the PMOS copies sit at a lower VSD than the
 master, so the MID window is set at +-0.36 VDDL (0.583 V at VDDL = 1.62 V) and the spans at
-0.94 VDDL (1.69 V at 1.8 V).
+0.94 VDDL (1.69 V at 1.8 V). At that span the MIDP latch devices reached 1.82 V at ff, 105 C and
+3.6 V, where VMPH and VMPL droop against each other at the edges (stress bench, schematic,
+development run), so the MIDP span is 0.92 VDDL, as the old string gave MIDP one unit less.
+Its balance source on the VMNL tap first had no series resistor and saw 2.5 V.
 
 The decoupling of each rail is sized to the 30 mV an edge of the budget. A MID rail has half of
 its capacitors to VDDA and half to VSSA, so that a VDDA edge moves it as it moves VMID, and VHIL

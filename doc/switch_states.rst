@@ -109,15 +109,16 @@ reach the LO gates through dividers of the same ratio.
      - 1.15 V
      - 0.92 V
    * - VMPL
-     - VMID - 0.58 VDDL
-     - 0.76 V
-     - 0.56 V
+     - VMID - 0.56 VDDL
+     - 0.79 V
+     - 0.59 V
    * - VHIL
      - VDDA - 0.94 VDDL
      - 1.91 V
      - 1.48 V
 
-Every span is 0.94 VDDL (1.69 V at 1.8 V) and the MID window is VMID +- 0.36 VDDL (+-0.583 V at
+The MIDN and HI spans are 0.94 VDDL (1.69 V at 1.8 V) and the MIDP span 0.92 VDDL, because
+its latch devices see the droop of both rails at once. The MID window is VMID +- 0.36 VDDL (+-0.583 V at
 1.62 V). When VDDL is absent the reference takes 15/36 of VDDA instead, the spans fall to
 0.39 VDDA and the driver rests with P1 and P2 on, S3 and S7 off, the clamps on and the test bus
 off (see the design notes).
