@@ -530,8 +530,9 @@ Its balance source on the VMNL tap first had no series resistor and saw 2.5 V.
 
 The decoupling of each rail is sized to the 30 mV an edge of the budget. A MID rail has half of
 its capacitors to VDDA and half to VSSA, so that a VDDA edge moves it as it moves VMID, and VHIL
-decouples to VDDA. The gate-oxide capacitors on VCL kept it under VDDL, the drain of its old
-follower, and are gone. Droop is the peak-to-peak over 60 ns after each edge pair in the swdrv
+decouples to VDDA. VCL keeps its 20 pF of MIM and 34 pF of gate oxide: with 10 pF it fell
+0.37 V when the clamp-level charge started at ss, 105 C and 3.6 V and forwarded the clamp
+p-wells on VMNL by 0.24 V (stress bench, schematic, development run). Droop is the peak-to-peak over 60 ns after each edge pair in the swdrv
 block bench (tt, 3.3 V, development run, schematic).
 
 .. list-table::
@@ -555,9 +556,12 @@ block bench (tt, 3.3 V, development run, schematic).
    * - VHIL
      - 16 pF
      - 28.7 mV
-   * - VCL, VPB
-     - 10 pF each
-     - carry bus charge only
+   * - VCL
+     - 20 pF and 34 pF of gate oxide
+     - bus inrush and release dump
+   * - VPB
+     - 10 pF
+     - bus precharge
 
 Driver with VDDL absent
 -----------------------
