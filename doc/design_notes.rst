@@ -532,7 +532,9 @@ The decoupling of each rail is sized to the 30 mV an edge of the budget. A MID r
 its capacitors to VDDA and half to VSSA, so that a VDDA edge moves it as it moves VMID, and VHIL
 decouples to VDDA. VCL keeps its 20 pF of MIM and 34 pF of gate oxide: with 10 pF it fell
 0.37 V when the clamp-level charge started at ss, 105 C and 3.6 V and forwarded the clamp
-p-wells on VMNL by 0.24 V (stress bench, schematic, development run). Droop is the peak-to-peak over 60 ns after each edge pair in the swdrv
+p-wells on VMNL by 0.24 V (stress bench, schematic, development run). Even with them VCL
+still fell 0.13 V under VMNL at tt and 3.0 V at 8 units above it, so it now sits 12 units
+(0.19 to 0.22 V) above VMNL, which leaves VRD 0.37 V under VMPH. Droop is the peak-to-peak over 60 ns after each edge pair in the swdrv
 block bench (tt, 3.3 V, development run, schematic).
 
 .. list-table::
@@ -577,3 +579,24 @@ S1 never meets S3. Two VDDL detectors, an NMOS with its gate on VLO against a we
 TBN and TBW to 0 V and turn the middle-node clamps on. S2 stays on, because its PMOS gate can
 only be pulled up by the LO supply. Once VDDL is up and before the clocks start, every switch is
 open and the stage holds its state on its capacitors.
+
+VDDL ramp still over 1.8 V
+--------------------------
+The VDDL ramp bench (VDDA at 3.6 V, VDDL at 0 V for 3 us, then a ramp of 1 us or 10 us, clocks
+from the end of the ramp) meets its start-up rows at tt, with 8.6 mV of common-mode error and
+0.08 mV of differential error 5 us after the ramp, but not its stress rows: 2.35 V worst and 45
+to 46 forward junctions (schematic, development run of the driver with the defaults above). The
+old driver gave 2.79 V and 42 junctions in the same bench. Three causes remain:
+
+- The cascodes of the MIDP shifters and of the MIDP test-mux stages have their gates on VDDL or
+  VLO, so with VDDL absent their drains on VMPH stand 2.35 V over their gates.
+- The nodes under those cascodes are cut off on both sides and float 0.24 to 0.29 V under their
+  p-wells on VMPL in the operating point.
+- The reference input on VDDL sees 2.04 V from its drain while the floor input carries the
+  tail, and the HI p-wells stand 0.18 V over the refresh plates at the first clock edges.
+
+The next step is a cascode gate that stays up without VDDL, for example the mean of VLO and VMID
+through two large resistors (1.71 V at 3.6 V with VDDL, 0.9 V without it), and a cascode on the
+reference input from the same node. It moves the cascode gates of the MIDP shifters, whose drive
+sets the edges at ss -40 C and 3.0 V, so it needs the swdrv block bench and the stage benches at
+that corner again.

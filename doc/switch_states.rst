@@ -101,9 +101,9 @@ reach the LO gates through dividers of the same ratio.
      - 1.80 V
      - 1.50 V
    * - VCL
-     - VMID - 0.28 VDDL
-     - 1.30 V
-     - 1.05 V
+     - VMID - 0.24 VDDL
+     - 1.37 V
+     - 1.11 V
    * - VMNL
      - VMID - 0.36 VDDL
      - 1.15 V
