@@ -600,3 +600,17 @@ through two large resistors (1.71 V at 3.6 V with VDDL, 0.9 V without it), and a
 reference input from the same node. It moves the cascode gates of the MIDP shifters, whose drive
 sets the edges at ss -40 C and 3.0 V, so it needs the swdrv block bench and the stage benches at
 that corner again.
+
+Gain at ss -40 C with the wider window
+--------------------------------------
+With the VDDL-referred rails the gain bench reads -0.187 % at ss_cold against -0.026 % with
+the old fractions (schematic, extracted core, development run; tt -0.008 %, ss_hot -0.018 %,
+ff_hot -0.013 %). At ff, 105 C and 3.0 V it reads -0.013 %, where the old window gave
+-0.232 %. At ss_cold the driver itself is faster than before (swdrv block bench at ss, -40 C,
+3.0 V, VDDL 1.62 V: slowest edge 1.61 ns against 2.52 ns, non-overlap 2.13 ns against 1.13 ns,
+S2 ahead of S1 by 1.09 ns). The gates of the on switches are where they were (VMNH 0.94 V and
+VMPL 0.91 V from VMID against 0.958 V and 0.917 V), but the wells sit 0.583 V from VMID instead of
+0.458 V, so every MID switch near mid-scale carries about 0.125 V more body bias. S3, whose
+plates sit at mid-scale through the whole amplify phase, is the likely cause and is not yet
+confirmed. The row holds with 0.013 % to spare, and the mismatch row at ss_cold has not been
+run on this driver.
