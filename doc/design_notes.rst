@@ -614,3 +614,16 @@ VMPL 0.91 V from VMID against 0.958 V and 0.917 V), but the wells sit 0.583 V fr
 plates sit at mid-scale through the whole amplify phase, is the likely cause and is not yet
 confirmed. The row holds with 0.013 % to spare, and the mismatch row at ss_cold has not been
 run on this driver.
+
+Rails late in a VDDA ramp
+-------------------------
+In the VDDA ramp bench (1 us to 3.6 V, tt) the output common mode was still 248 mV off 5 us
+after the ramp. The local NMOS master at 2 uA had to charge about 15 pF of mirror gates, most of
+it the 128 uA VMPL pull-down, and reached its level 3 us after the ramp, while the reference
+amplifier at 1 uA a side into 1 pF slewed at 1 V/us. The masters are now four units each, the
+VMPL pull-down has a master of its own, and the amplifier runs at 4 uA a side into 0.25 pF.
+A single master of four unit widths sat in another model bin and moved VMID by 60 mV, so the
+units are repeated instances. The rails then settled within about 1.5 us, but the HI latches
+came up with P1HN and P2HN both high, and the 32 kohm resistor under the VHIL follower let it
+sink only about 60 uA, so VHIL stayed 0.24 V high and the latches could not resolve (343 mV of
+common-mode error). The follower now drains through a PMOS cascode with its gate on VSSA.
