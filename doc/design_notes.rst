@@ -585,7 +585,8 @@ VDDL ramp still over 1.8 V
 The VDDL ramp bench (VDDA at 3.6 V, VDDL at 0 V for 3 us, then a ramp of 1 us or 10 us, clocks
 from the end of the ramp) meets its start-up rows at tt, with 8.6 mV of common-mode error and
 0.08 mV of differential error 5 us after the ramp, but not its stress rows: 2.35 V worst and 45
-to 46 forward junctions (schematic, development run of the driver with the defaults above). The
+to 46 forward junctions (schematic, development run of the driver with the defaults above), and
+2.37 V and 77 junctions with the final driver (1 us ramp). The
 old driver gave 2.79 V and 42 junctions in the same bench. Three causes remain:
 
 - The cascodes of the MIDP shifters and of the MIDP test-mux stages have their gates on VDDL or
@@ -627,3 +628,10 @@ units are repeated instances. The rails then settled within about 1.5 us, but th
 came up with P1HN and P2HN both high, and the 32 kohm resistor under the VHIL follower let it
 sink only about 60 uA, so VHIL stayed 0.24 V high and the latches could not resolve (343 mV of
 common-mode error). The follower now drains through a PMOS cascode with its gate on VSSA.
+The ramp bench then reads 8.4 mV and 0.08 mV at tt for both ramps (schematic, extracted core,
+development run). Its stretch rows stay open: 3.68 V and 179 junctions for 1 us, 1.85 V and 167
+for 10 us. The driver's share is the MID and HI rails, which still lag the ramp (S1's n-well on
+VMPH 0.78 V under a Cs bottom plate at 1.2 us, VHIL over CTRL while its capacitors to VDDA
+carry it up), and the MIDP cascodes on VDDL at 1.85 V while VMPL is still low. A second VHIL
+follower from a VDDA tap, as a wired minimum, and faster replica gates (each charges 2 pF from
+2 uA) are the next steps.
