@@ -554,7 +554,6 @@ with the same result within 10 mV). Only the devices
 of the bias block and the OTA are counted here. The switch driver, mux, gain network and CMFB
 are being rebuilt on the new domain rails and are not part of these figures.
 
-======== ======= ================================ =========
 corner   ramp    worst bias or OTA device         forward
 ======== ======= ================================ =========
 tt       1 us    XMPC2 1.58 V                     0
@@ -615,3 +614,145 @@ The OTA cannot discharge its own outputs, because the mirrors lose their gate dr
 tail. A fix needs a detector of VDDA in the VDDL domain that closes NMOS discharge switches on
 the outputs, the summing nodes, VICM, VMID and the domain rails, and it spans blocks beyond the
 bias and the OTA. It is open and listed.
+=======
+Domain windows that scaled with VDDA
+------------------------------------
+Every domain rail was a tap of one resistor string across VDDA, so each span was 34/72 of
+VDDA. At 3.0 V the MID window was VMID +- 0.458 V against +-0.5 V of output, and the stress
+bench at 3.0 V found 6 to 27 forward junctions (worst 0.35 V at ss_cold), while gain_error read
+-0.232 % at ff, 105 C and 3.0 V. The followers of VMNL, VMPL and VCL also had their drains on
+VDDL, so with VDDL absent and VDDA at 3.6 V they pulled their rails to 0 V and left the MIDP
+latches without a defined state.
+
+The rails now come from a current of exactly VDDL/R0. An amplifier in the VDDA domain holds
+x_ref at VDDL (sensed on a gate) across R0 = 180 kohm, and copies of the 10 uA flow through a
+rail string of the same resistor pinned at VMID and through a HI string under VDDA. Each level is
+VMID or VDDA plus a whole number of hundredths of VDDL (see Switch states). VMID and the
+reference floor are taps of a 200 kohm string across VDDA inside swdrv. The followers keep their
+replica diodes, take their current from a resistor-fed master on VDDA, so they are biased as
+soon as VDDA rises, and drain into VDDA through cascodes whose gates sit on VMNH. No rail, bus
+buffer or shifter bias takes current from VDDL. The reference draws its 10 uA from VDDA. VDDL
+feeds only the gates of the reference input, of the shifter cascodes and of the detectors below.
+
+The first cut ran the string at 4 uA with a 50 kohm VMID tap, and the replica and balance
+currents of each tap came from two separate resistor-fed masters (1.79 and 2.24 uA). The
+difference, 0.45 uA a tap, pulled VMID 120 mV low (swdrv block bench, tt, development run). The
+PMOS master now copies the NMOS one. Replica units of half width sat in another model bin and
+gave 1.31 and 1.03 uA against 1.13 uA, so the units stay at 8 um. With the string at 10 uA the
+remaining imbalance of 20 to 60 nA a tap moves a rail by under 10 mV. The HI sink first ran at
+the VDS that VDDA gave it and made the HI span 2 % long at 3.3 V. A diode stacked on the NMOS
+master now biases a cascode that holds the sink at the master's VDS. At ss, -40 C and 3.0 V the
+string currents still read 2 to 3 % low, because the PMOS copies sit at a lower VSD than the
+master, so the MID window is set at +-0.36 VDDL (0.583 V at VDDL = 1.62 V) and the spans at
+0.94 VDDL (1.69 V at 1.8 V). At that span the MIDP latch devices reached 1.82 V at ff, 105 C and
+3.6 V, where VMPH and VMPL droop against each other at the edges (stress bench, schematic,
+development run), so the MIDP span is 0.92 VDDL, as the old string gave MIDP one unit less.
+Its balance source on the VMNL tap first had no series resistor and saw 2.5 V.
+
+The decoupling of each rail is sized to the 30 mV an edge of the budget. A MID rail has half of
+its capacitors to VDDA and half to VSSA, so that a VDDA edge moves it as it moves VMID, and VHIL
+decouples to VDDA. VCL keeps its 20 pF of MIM and 34 pF of gate oxide: with 10 pF it fell
+0.37 V when the clamp-level charge started at ss, 105 C and 3.6 V and forwarded the clamp
+p-wells on VMNL by 0.24 V (stress bench, schematic, development run). Even with them VCL
+still fell 0.13 V under VMNL at tt and 3.0 V at 8 units above it, so it now sits 12 units
+(0.19 to 0.22 V) above VMNL, which leaves VRD 0.37 V under VMPH. Droop is the peak-to-peak over 60 ns after each edge pair in the swdrv
+block bench (tt, 3.3 V, development run, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rail
+     - MIM
+     - Droop
+   * - VMNH
+     - 22.5 pF
+     - 27.8 mV
+   * - VMNL
+     - 22.5 pF
+     - 28.0 mV
+   * - VMPH
+     - 30 pF
+     - 29.9 mV
+   * - VMPL
+     - 30 pF
+     - 29.9 mV
+   * - VHIL
+     - 16 pF
+     - 28.7 mV
+   * - VCL
+     - 20 pF and 34 pF of gate oxide
+     - bus inrush and release dump
+   * - VPB
+     - 10 pF
+     - bus precharge
+
+Driver with VDDL absent
+-----------------------
+With VDDL at 0 V the LO domain is dead, both inputs of every MIDP shifter are low and its VDDL
+cascodes are off, so each latch needs a default. The reference takes 15/36 of VDDA as a floor,
+which keeps the spans at 0.39 VDDA (1.42 V at 3.6 V) and every stack biased. Holding every
+switch open was tried first. The OTA outputs then had no DC path and stood at 2.79 V in the
+operating point of the VDDL ramp bench (tt, 3.6 V), 0.6 V over the MIDP n-wells, and ATB0 was
+charged to 2.68 V through a bus NMOS whose gate rested on VMPL. The driver now rests in the
+state from which every bench starts: long NMOS on the latch nodes leave P1 and P2 on and S3 and
+S7 off, so S4, S5 and S6 hold the outputs at VOCM, the refresh switches hold CTRL at VCMREF, and
+S1 never meets S3. Two VDDL detectors, an NMOS with its gate on VLO against a weak load, take
+TBN and TBW to 0 V and turn the middle-node clamps on. S2 stays on, because its PMOS gate can
+only be pulled up by the LO supply. Once VDDL is up and before the clocks start, every switch is
+open and the stage holds its state on its capacitors.
+
+VDDL ramp still over 1.8 V
+--------------------------
+The VDDL ramp bench (VDDA at 3.6 V, VDDL at 0 V for 3 us, then a ramp of 1 us or 10 us, clocks
+from the end of the ramp) meets its start-up rows at tt, with 8.6 mV of common-mode error and
+0.08 mV of differential error 5 us after the ramp, but not its stress rows: 2.35 V worst and 45
+to 46 forward junctions (schematic, development run of the driver with the defaults above), and
+2.37 V and 77 junctions with the final driver (1 us ramp). The
+old driver gave 2.79 V and 42 junctions in the same bench. Three causes remain:
+
+- The cascodes of the MIDP shifters and of the MIDP test-mux stages have their gates on VDDL or
+  VLO, so with VDDL absent their drains on VMPH stand 2.35 V over their gates.
+- The nodes under those cascodes are cut off on both sides and float 0.24 to 0.29 V under their
+  p-wells on VMPL in the operating point.
+- The reference input on VDDL sees 2.04 V from its drain while the floor input carries the
+  tail, and the HI p-wells stand 0.18 V over the refresh plates at the first clock edges.
+
+The next step is a cascode gate that stays up without VDDL, for example the mean of VLO and VMID
+through two large resistors (1.71 V at 3.6 V with VDDL, 0.9 V without it), and a cascode on the
+reference input from the same node. It moves the cascode gates of the MIDP shifters, whose drive
+sets the edges at ss -40 C and 3.0 V, so it needs the swdrv block bench and the stage benches at
+that corner again.
+
+Gain at ss -40 C with the wider window
+--------------------------------------
+With the VDDL-referred rails the gain bench reads -0.187 % at ss_cold against -0.026 % with
+the old fractions (schematic, extracted core, development run; tt -0.008 %, ss_hot -0.018 %,
+ff_hot -0.013 %). At ff, 105 C and 3.0 V it reads -0.013 %, where the old window gave
+-0.232 %. At ss_cold the driver itself is faster than before (swdrv block bench at ss, -40 C,
+3.0 V, VDDL 1.62 V: slowest edge 1.61 ns against 2.52 ns, non-overlap 2.13 ns against 1.13 ns,
+S2 ahead of S1 by 1.09 ns). The gates of the on switches are where they were (VMNH 0.94 V and
+VMPL 0.91 V from VMID against 0.958 V and 0.917 V), but the wells sit 0.583 V from VMID instead of
+0.458 V, so every MID switch near mid-scale carries about 0.125 V more body bias. S3, whose
+plates sit at mid-scale through the whole amplify phase, is the likely cause and is not yet
+confirmed. The row holds with 0.013 % to spare, and the mismatch row at ss_cold has not been
+run on this driver.
+
+Rails late in a VDDA ramp
+-------------------------
+In the VDDA ramp bench (1 us to 3.6 V, tt) the output common mode was still 248 mV off 5 us
+after the ramp. The local NMOS master at 2 uA had to charge about 15 pF of mirror gates, most of
+it the 128 uA VMPL pull-down, and reached its level 3 us after the ramp, while the reference
+amplifier at 1 uA a side into 1 pF slewed at 1 V/us. The masters are now four units each, the
+VMPL pull-down has a master of its own, and the amplifier runs at 4 uA a side into 0.25 pF.
+A single master of four unit widths sat in another model bin and moved VMID by 60 mV, so the
+units are repeated instances. The rails then settled within about 1.5 us, but the HI latches
+came up with P1HN and P2HN both high, and the 32 kohm resistor under the VHIL follower let it
+sink only about 60 uA, so VHIL stayed 0.24 V high and the latches could not resolve (343 mV of
+common-mode error). The follower now drains through a PMOS cascode with its gate on VSSA.
+The ramp bench then reads 8.4 mV and 0.08 mV at tt for both ramps (schematic, extracted core,
+development run). Its stretch rows stay open: 3.68 V and 179 junctions for 1 us, 1.85 V and 167
+for 10 us. The driver's share is the MID and HI rails, which still lag the ramp (S1's n-well on
+VMPH 0.78 V under a Cs bottom plate at 1.2 us, VHIL over CTRL while its capacitors to VDDA
+carry it up), and the MIDP cascodes on VDDL at 1.85 V while VMPL is still low. A second VHIL
+follower from a VDDA tap, as a wired minimum, and faster replica gates (each charges 2 pF from
+2 uA) are the next steps.
