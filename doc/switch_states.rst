@@ -74,54 +74,38 @@ amplify-phase switches stay closed and the sampling switches stay open across th
      - TM = 3
      - bias readout copy
 
-The domain rails are taps of a resistor string inside swdrv that carries a current of exactly
-VDDL/R0 and is pinned at VMID, so each level is VMID plus a whole number of units of VDDL/100,
-a ratio of like resistors that does not move with VDDA, the resistor corner or temperature.
-VHIL is the same span under VDDA, from a second string. VCL and VPB are buffered apart from
-the domain rails and are the only rails that carry bus charge. VLO is 0.9 VDDL, and the pins
-reach the LO gates through dividers of the same ratio.
+Every domain rail is a tap of one resistor string across VDDA inside swdrv, so each level is a
+fixed fraction of VDDA at every process, resistor and temperature corner. VCL and VPB are
+buffered apart from the domain rails and are the only rails that carry bus charge. VLO is
+0.9 VDDL, and the pins reach the LO gates through dividers of the same ratio.
 
 .. list-table::
    :header-rows: 1
 
    * - Rail
-     - Level
-     - VDDA 3.6 V, VDDL 1.8 V
-     - VDDA 3.0 V, VDDL 1.62 V
+     - Fraction of VDDA
+     - At 3.6 V
    * - VMNH
-     - VMID + 0.58 VDDL
-     - 2.84 V
-     - 2.44 V
+     - 59/72
+     - 2.95 V
    * - VMPH
-     - VMID + 0.36 VDDL
-     - 2.45 V
-     - 2.08 V
-   * - VPB
-     - VMID
-     - 1.80 V
-     - 1.50 V
-   * - VCL
-     - VMID - 0.24 VDDL
-     - 1.37 V
-     - 1.11 V
-   * - VMNL
-     - VMID - 0.36 VDDL
-     - 1.15 V
-     - 0.92 V
-   * - VMPL
-     - VMID - 0.56 VDDL
-     - 0.79 V
-     - 0.59 V
+     - 47/72
+     - 2.35 V
    * - VHIL
-     - VDDA - 0.94 VDDL
-     - 1.91 V
-     - 1.48 V
-
-The MIDN and HI spans are 0.94 VDDL (1.69 V at 1.8 V) and the MIDP span 0.92 VDDL, because
-its latch devices see the droop of both rails at once. The MID window is VMID +- 0.36 VDDL (+-0.583 V at
-1.62 V). When VDDL is absent the reference takes 15/36 of VDDA instead, the spans fall to
-0.39 VDDA and the driver rests with P1 and P2 on, S3 and S7 off, the clamps on and the test bus
-off (see the design notes).
+     - 38/72
+     - 1.90 V
+   * - VPB
+     - 36/72
+     - 1.80 V
+   * - VCL
+     - 28/72
+     - 1.40 V
+   * - VMNL
+     - 25/72
+     - 1.25 V
+   * - VMPL
+     - 14/72
+     - 0.70 V
 
 A gain check is TM = 1 in three parts, and the sequencer produces them in this order on PH2
 edges. With PRE and HOLD low the bus charges from 0 V to about 1 V through the clamp-level

@@ -40,10 +40,9 @@ XBU2N MB TBN ATB1 TBW sky130_fd_pr__nfet_01v8_lvt w=17 l=0.5 ad=4.93 as=4.93 pd=
 * CLAMP-LEVEL CHARGE
 * Brings an idle bus up from 0 V to about 1 V straight from VCL, so that the middle nodes
 * never carry that inrush. Its gate is at VLO while TM != 0, which keeps it off once the bus
-* is above VCL and within 0.7 V of a bus at its reading. It is twice the width it first had, so that
-* the bus reaches VMPL, where TBW rises at PRE, also at ss -40 C and 3.6 V.
-XBC1N ATB0 TBC VCL VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 160 uA into the empty bus
-XBC2N ATB1 TBC VCL VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as XBC1N
+* is above VCL and within 0.7 V of a bus at its reading.
+XBC1N ATB0 TBC VCL VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 80 uA into the empty bus
+XBC2N ATB1 TBC VCL VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XBC1N
 
 * WIRE LOADS
 * Estimated, removed once the block is drawn

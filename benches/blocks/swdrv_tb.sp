@@ -76,12 +76,12 @@ Cvcl vcl 0 0.04p
 Cvpb vpb 0 0.04p
 Crdp rdp 0 0.1p
 
-.save v(vdda) v(vddl) v(vmid) v(vmnh) v(vmnl) v(vmph) v(vmpl) v(vhil) v(vcl) i(vvdda) i(vvddl)
+.save v(vdda) v(vddl) v(vmid) v(vmnh) v(vmnl) v(vmph) v(vmpl) v(vhil) i(vvdda) i(vvddl)
 .save v(p1n) v(p1p) v(p1en) v(p1ep) v(p2n) v(p2p) v(s3n) v(s3p) v(s7n) v(s7p) v(p1hn) v(p1hp) v(p2hn) v(p2hp)
 .save v(ton) v(top) v(tcn) v(tcp) v(tpn) v(tpp) v(trn) v(trp) v(tbp) v(tbn) v(tbw) v(rdp)
 .save v(ph1) v(ph2) v(ph1e) v(hold) v(ibsn) v(ibsp)
 .save v(xdut.p1p_ea) v(xdut.p1p_a) v(xdut.p1n_ea) v(xdut.p1n_a) v(xdut.p1h_eb) v(xdut.p1h_b) v(xdut.p1n_q) v(xdut.p1n_eb) v(xdut.p1n_b)
-.save v(xdut.tbn_u) v(xdut.tbn_e) v(xdut.t_nh) v(xdut.t_pl) v(xdut.t_mid)
+.save v(xdut.tbn_u) v(xdut.tbn_e) v(xdut.t_nh) v(xdut.t_pl)
 
 .tran 2n 3.6u
 
@@ -99,14 +99,13 @@ meas tran vmnl_mean avg v(vmnl) from=250n to=650n
 meas tran vmph_mean avg v(vmph) from=250n to=650n
 meas tran vmpl_mean avg v(vmpl) from=250n to=650n
 meas tran vhil_mean avg v(vhil) from=250n to=650n
-meas tran vcl_mean avg v(vcl) from=250n to=650n
 meas tran vdda_mean avg v(vdda) from=250n to=650n
 meas tran vddl_mean avg v(vddl) from=250n to=650n
-let vmnh_err_mv = 1000 * (vmnh_mean - vdda_mean/2 - 0.58*vddl_mean)
-let vmnl_err_mv = 1000 * (vmnl_mean - vdda_mean/2 + 0.36*vddl_mean)
-let vmph_err_mv = 1000 * (vmph_mean - vdda_mean/2 - 0.36*vddl_mean)
-let vmpl_err_mv = 1000 * (vmpl_mean - vdda_mean/2 + 0.56*vddl_mean)
-let vhil_err_mv = 1000 * (vhil_mean - vdda_mean + 0.94*vddl_mean)
+let vmnh_err_mv = 1000 * (vmnh_mean - vdda_mean*59/72)
+let vmnl_err_mv = 1000 * (vmnl_mean - vdda_mean*25/72)
+let vmph_err_mv = 1000 * (vmph_mean - vdda_mean*47/72)
+let vmpl_err_mv = 1000 * (vmpl_mean - vdda_mean*14/72)
+let vhil_err_mv = 1000 * (vhil_mean - vdda_mean*38/72)
 
 * STATIC CURRENT
 meas tran idda avg i(vvdda) from=3400n to=3590n
@@ -148,7 +147,7 @@ let hi_hi = vdda_mean
 let lo_lo = 0
 let hi_lo = 0.9 * vddl_mean
 let lo_bus = vmpl_mean
-let hi_bus = vcl_mean
+let hi_bus = vmnl_mean
 let edge_ns = 0
 foreach pair p1n:mn p2n:mn s3n:mn p1p:mp p2p:mp s3p:mp p1hn:hi p1hp:hi p2hn:hi p2hp:hi p1en:lo p1ep:lo
   set net = `echo $pair | cut -d: -f1`
