@@ -624,7 +624,17 @@ bench at 3.0 V found 6 to 27 forward junctions (worst 0.35 V at ss_cold), while 
 VDDL, so with VDDL absent and VDDA at 3.6 V they pulled their rails to 0 V and left the MIDP
 latches without a defined state.
 
-The rails now come from a current of exactly VDDL/R0. An amplifier in the VDDA domain holds
+A first cut of VDDL-referred rails was built and then taken out of the netlist again, so the
+driver in ip/swdrv.sp still has the VDDA-fraction rails. The first cut is the swdrv.sp of merge
+commit 5ed9604, and the rest of this note and the four after it describe that netlist. It moved
+the gain error at ff, 105 C and 3.0 V from -0.232 % to -0.014 %, but it read -0.187 % at
+ss_cold without mismatch and -0.689 % on one of ten mismatch samples there (gain bench, ss_cold,
+10 samples, schematic with the extracted core, development run on the merged tree), which
+breaks the locked gain_error_mismatch row. The design review of the scheme (Y1 to Y8 in the
+design review) found six more serious faults in it, among them S1's on-resistance at ss,
+-40 C, 3.0 V and VDDL 1.62 V (Y4), which is the likely cause of the gain figures.
+
+In the first cut the rails came from a current of exactly VDDL/R0. An amplifier in the VDDA domain holds
 x_ref at VDDL (sensed on a gate) across R0 = 180 kohm, and copies of the 10 uA flow through a
 rail string of the same resistor pinned at VMID and through a HI string under VDDA. Each level is
 VMID or VDDA plus a whole number of hundredths of VDDL (see Switch states). VMID and the
@@ -693,7 +703,7 @@ cascodes are off, so each latch needs a default. The reference takes 15/36 of VD
 which keeps the spans at 0.39 VDDA (1.42 V at 3.6 V) and every stack biased. Holding every
 switch open was tried first. The OTA outputs then had no DC path and stood at 2.79 V in the
 operating point of the VDDL ramp bench (tt, 3.6 V), 0.6 V over the MIDP n-wells, and ATB0 was
-charged to 2.68 V through a bus NMOS whose gate rested on VMPL. The driver now rests in the
+charged to 2.68 V through a bus NMOS whose gate rested on VMPL. The first cut rests in the
 state from which every bench starts: long NMOS on the latch nodes leave P1 and P2 on and S3 and
 S7 off, so S4, S5 and S6 hold the outputs at VOCM, the refresh switches hold CTRL at VCMREF, and
 S1 never meets S3. Two VDDL detectors, an NMOS with its gate on VLO against a weak load, take
@@ -756,3 +766,33 @@ VMPH 0.78 V under a Cs bottom plate at 1.2 us, VHIL over CTRL while its capacito
 carry it up), and the MIDP cascodes on VDDL at 1.85 V while VMPL is still low. A second VHIL
 follower from a VDDA tap, as a wired minimum, and faster replica gates (each charges 2 pF from
 2 uA) are the next steps.
+
+Gain error at ff, 105 C and 3.0 V
+---------------------------------
+The gain bench reads -0.232 % at ff, 105 C and 3.0 V on the VDDA-fraction driver, against a
+limit of 0.2 %. We traced it with a copy of the gain bench whose input scale and temperature
+were parameters (schematic with the extracted core, development runs on commit fc96c31):
+
+- At half scale the error is -0.024 %, and at full scale it falls to -0.008 % at 27 C and
+  -0.048 % at 60 C. The loss grows with the swing and almost exponentially with temperature.
+- The OTA's differential input at the sampling instant is 0.38 mV at 105 C and 25 uV at 27 C.
+  With a Gm near 1.3 mS that is about 0.5 uA of differential load on the outputs.
+- The output cascode M7 sits at 0.209 V against a saturation voltage of 0.206 V at +full scale.
+  Giving it 58 mV more (12 kohm in place of 15.5 kohm in the PMOS ladder) moved the error only
+  to -0.218 %, and M5 and M6 at L = 0.75 um moved it to -0.213 %. Neither was kept.
+
+The load is subthreshold current of the off switches on the outputs and the Cf plates. At 3.0 V
+the off gates sit on the window edges, VMNL = VMID - 0.458 V and VMPH = VMID + 0.458 V, so at
++-0.5 V of output every off NMOS and PMOS there (S5, the S4 PMOS, the test-mux output side and
+the CMFB's output-side refresh switches) has 42 mV of forward gate drive, which conducts at ff
+and 105 C. The VDDL-referred first cut above, with the edges at VMID +- 0.583 V, read -0.014 %
+there. The case stays a pending row until a driver with windows that hold at 3.0 V is kept.
+
+TM decoder node at the return from test step 3
+----------------------------------------------
+With the bias start-up changes the stress bench at ff, 105 C and 3.6 V found the stack node
+tm2_n of the TM = 2 decoder 0.105 V under VSSA at 16.902 us, when TM0 and TM1 fall together and
+both series NMOS turn off with the node floating. The same node had reached 0.047 V before the
+change, so the margin had been thin. It now has 40 fF of MIM instead of 20 fF, and the same run
+gives no forward junction and 1.759 V worst (stress bench, ff_hot, 3.6 V, schematic with the
+extracted core, development run).
