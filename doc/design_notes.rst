@@ -717,7 +717,9 @@ The VDDL ramp bench (VDDA at 3.6 V, VDDL at 0 V for 3 us, then a ramp of 1 us or
 from the end of the ramp) meets its start-up rows at tt, with 8.6 mV of common-mode error and
 0.08 mV of differential error 5 us after the ramp, but not its stress rows: 2.35 V worst and 45
 to 46 forward junctions (schematic, development run of the driver with the defaults above), and
-2.37 V and 77 junctions with the final driver (1 us ramp). The
+2.37 V and 77 junctions with the final driver (1 us ramp). At ff_hot the same ramp gives 2.36 V and no forward
+junction, at ss_cold 2.36 V and 36 junctions, and at ss_cold the stage does not amplify 5 us
+after the ramp (differential error 500 mV, common mode 8.7 mV), a failure not yet traced. The
 old driver gave 2.79 V and 42 junctions in the same bench. Three causes remain:
 
 - The cascodes of the MIDP shifters and of the MIDP test-mux stages have their gates on VDDL or
@@ -766,6 +768,14 @@ VMPH 0.78 V under a Cs bottom plate at 1.2 us, VHIL over CTRL while its capacito
 carry it up), and the MIDP cascodes on VDDL at 1.85 V while VMPL is still low. A second VHIL
 follower from a VDDA tap, as a wired minimum, and faster replica gates (each charges 2 pF from
 2 uA) are the next steps.
+
+Mux reading at fast devices, 105 C and 3.0 V with the new rails
+----------------------------------------------------------------
+With the VDDL-referred rails the gain read through the mux at ff, 105 C and 3.0 V is 0.592 %
+off (0.1 %), 0.50 % of it already in the held output once the T-switches meet the bus, against
+0.299 % with the old rails (mux bench, schematic, extracted core, development run; the run took
+its operating point from the transient fallback, since no start state exists at that crossing).
+At tt it reads 0.018 %. The cause is not traced and the case stays listed.
 
 Gain error at ff, 105 C and 3.0 V
 ---------------------------------

@@ -230,7 +230,7 @@ the README, unless a block bench or the crossings run is named.
        operation.
      - serious
      - Cr is Cc/2 (the start-up error falls to 0.72 a clock), and VCMREF comes from VBP through
-       25 kohm with 4 pF to VDDA. Of the steady error, 2.3 to 5.2 mV is VCMREF under the M9
+       25 kohm with 1 pF to VDDA (4 pF until the supply-ramp changes of the bias). Of the steady error, 2.3 to 5.2 mV is VCMREF under the M9
        balance point (gain bench, balance_mv), the rest refresh charge injection.
      - ramp bench (startup_cm): 1.9 to 9.2 mV at the four corners for both ramps (was up to 36.9 mV)
    * - V9
