@@ -67,10 +67,198 @@ at 3.6 V and reached its operating point only through ngspice's transient fallba
 Results
 -------
 
-Every figure is from the schematic (``make crossings`` on commit 55f809f, the circuit of the CI
-run named in the README). That configuration had no layout key for the OTA core yet, so the
-core ran as its schematic without the wire loads that left it when it was drawn. Misses are in
-bold.
+Every figure is from the schematic with the OTA core extracted (``make crossings`` on commit
+2d02efa, with the bias start-up changes and the VDDA-fraction driver of the CI run named in the
+README). The four runs of the long stress bench first ran into the bench's 5 minute limit on a
+loaded machine and were run again with the 15 minutes that the sign-off configuration gives
+them (same circuit). Misses are in bold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Bench
+     - Figure
+     - Limit
+     - Result
+   * - ss_cold_3v6
+     - loop
+     - dm_pm_deg, cm_pm_deg
+     - 60 deg, 50 deg
+     - 85.1 deg, 72.0 deg
+   * - ss_cold_3v6
+     - gain
+     - err_pct
+     - +-0.2 %
+     - -0.003 %
+   * - ss_cold_3v6
+     - stress, 3.6 V
+     - worst_v, fwd_wells
+     - 1.8 V, 0
+     - 1.765 V, 0
+   * - ss_cold_3v6
+     - mux
+     - gain_dev_pct
+     - 0.1 %
+     - 0.0048 %
+   * - ss_cold_3v6
+     - ramp, 1 us
+     - cm_err_mv, vod_err_mv
+     - 25 mV, 20 mV
+     - 7.9 mV, 0.093 mV
+   * - ss_cold_3v6
+     - ramp_vddl, 1 us
+     - worst_v, fwd_wells, cm_err_mv, vod_err_mv
+     - 1.8 V, 0, 25 mV, 20 mV
+     - **2.899 V**, **45**, 8.6 mV, 0.13 mV
+   * - ss_cold_3v6
+     - brownout
+     - worst_v, fwd_wells
+     - 1.8 V, 0
+     - **1.946 V**, **187**
+   * - ff_hot_3v0
+     - loop
+     - dm_pm_deg, cm_pm_deg
+     - 60 deg, 50 deg
+     - 85.3 deg, 75.3 deg (plain operating point)
+   * - ff_hot_3v0
+     - gain
+     - err_pct
+     - +-0.2 %
+     - **-0.234 %**
+   * - ff_hot_3v0
+     - stress, 3.0 V
+     - worst_v, fwd_wells
+     - 1.8 V, 0
+     - 1.748 V, **11**
+   * - ff_hot_3v0
+     - stress_normal, 3.0 V
+     - worst_v, fwd_wells
+     - 1.8 V, 0
+     - 1.747 V, **4**
+   * - ff_hot_3v0
+     - mux
+     - gain_dev_pct
+     - 0.1 %
+     - **0.250 %**
+   * - ff_hot_3v0
+     - ramp, 1 us
+     - cm_err_mv, vod_err_mv
+     - 25 mV, 20 mV
+     - 6.9 mV, 0.12 mV
+   * - ff_hot_3v0
+     - ramp_vddl, 1 us
+     - worst_v, fwd_wells, cm_err_mv, vod_err_mv
+     - 1.8 V, 0, 25 mV, 20 mV
+     - **2.165 V**, **41**, 7.5 mV, 0.12 mV
+   * - ff_hot_3v0
+     - brownout
+     - worst_v, fwd_wells
+     - 1.8 V, 0
+     - **1.852 V**, **115**
+   * - ff_hot_rchigh
+     - loop
+     - dm_pm_deg, cm_pm_deg
+     - 60 deg, 50 deg
+     - 85.5 deg, 72.3 deg
+   * - ff_hot_rchigh
+     - gain
+     - err_pct
+     - +-0.2 %
+     - -0.042 %
+   * - ff_hot_rchigh
+     - stress, 3.6 V
+     - worst_v, fwd_wells
+     - 1.8 V, 0
+     - 1.755 V, 0
+   * - ff_hot_rchigh
+     - mux
+     - gain_dev_pct
+     - 0.1 %
+     - 0.0088 %
+   * - ff_hot_rchigh
+     - ramp, 1 us
+     - cm_err_mv, vod_err_mv
+     - 25 mV, 20 mV
+     - 2.4 mV, 0.080 mV
+   * - ff_hot_rchigh
+     - ramp_vddl, 1 us
+     - worst_v, fwd_wells, cm_err_mv, vod_err_mv
+     - 1.8 V, 0, 25 mV, 20 mV
+     - **2.740 V**, **21**, 3.2 mV, 0.081 mV
+   * - ff_hot_rchigh
+     - brownout
+     - worst_v, fwd_wells
+     - 1.8 V, 0
+     - **1.913 V**, **127**
+   * - ss_cold_rclow
+     - loop
+     - dm_pm_deg, cm_pm_deg
+     - 60 deg, 50 deg
+     - 83.7 deg, 75.1 deg
+   * - ss_cold_rclow
+     - gain
+     - err_pct
+     - +-0.2 %
+     - -0.026 %
+   * - ss_cold_rclow
+     - stress, 3.6 V
+     - worst_v, fwd_wells
+     - 1.8 V, 0
+     - 1.764 V, 0
+   * - ss_cold_rclow
+     - stress_normal, 3.0 V
+     - worst_v, fwd_wells
+     - 1.8 V, 0
+     - 1.711 V, **10**
+   * - ss_cold_rclow
+     - mux
+     - gain_dev_pct
+     - 0.1 %
+     - 0.0076 %
+   * - ss_cold_rclow
+     - ramp, 1 us
+     - cm_err_mv, vod_err_mv
+     - 25 mV, 20 mV
+     - 12.0 mV, 0.17 mV
+   * - ss_cold_rclow
+     - ramp_vddl, 1 us
+     - worst_v, fwd_wells, cm_err_mv, vod_err_mv
+     - 1.8 V, 0, 25 mV, 20 mV
+     - **2.479 V**, **29**, 12.2 mV, 0.21 mV
+   * - ss_cold_rclow
+     - brownout
+     - worst_v, fwd_wells
+     - 1.8 V, 0
+     - **1.674 V** worst, **166**
+
+Every loop case reached its operating point by plain Newton, and the start-up rows hold after
+every VDDA and VDDL ramp. The misses are the cases that the pending list carries at the corners
+too:
+
+- At ff_hot_3v0 the gain reads -0.234 % and the mux 0.250 %. The off switches on the outputs
+  have their gates on the edges of the MID window at 3.0 V and conduct at 105 C (design notes,
+  Gain error at ff, 105 C and 3.0 V).
+- The short stress bench at 3.0 V finds the S4 and S6 n-wells at the Cf plates 0.13 V forward at
+  ff_hot_3v0, and the CMFB's HI p-wells 0.28 V over RBP at ss_cold_rclow.
+  The long stress bench at 3.0 V finds 11 junctions at ff_hot_3v0, up to 0.25 V at an S4 p-well
+  under FP in the test sequence, and at the corners' own 3.0 V 10, 8 and 4 junctions at tt,
+  ss_cold and ss_hot (signoff sim stress --at vdd=3.0, same commit).
+- The VDDL ramp leaves 2.2 to 2.9 V on the driver's devices while VDDL is absent, and
+  junctions of the test mux and the bus gates forward by up to 0.62 V (design review X1).
+- The brown-out leaves charge on VPB, VMPH and the outputs with no path to VSSA. The worst
+  junctions are the VPB buffer's p-well into its deep n-well on VDDA (0.67 to 1.10 V) and the
+  VMPH follower at ss_cold_rclow (0.83 V).
+- The VDDA ramp still misses its stretch rows at every crossing (2.95 to 3.62 V, 108 to 134
+  junctions), from the driver's rails.
+
+Earlier run, commit 55f809f
+---------------------------
+
+The table below is the crossings run of commit 55f809f, before the readouts, the whole test
+sequence, the VCL capacitors and the bias start-up changes. That configuration had no layout key
+for the OTA core yet, so the core ran as its schematic without the wire loads that left it when
+it was drawn. Misses are in bold.
 
 .. list-table::
    :header-rows: 1
@@ -250,7 +438,7 @@ Overrange
 
 ``make overrange`` runs the stage in normal mode at 1.2 times full scale (+-0.3 V differential
 input, benches/crossings/overrange.sp) for 3 us, and the stress checker over the whole run
-(same commit).
+(commit 2d02efa, schematic with the extracted OTA core).
 
 .. list-table::
    :header-rows: 1
@@ -262,18 +450,17 @@ input, benches/crossings/overrange.sp) for 3 us, and the stress checker over the
      - Forward junctions
    * - tt, 3.3 V
      - 2.400 V
-     - +613 mV, -592 mV
-     - 1.744 V
-     - 17
+     - +612 mV, -592 mV
+     - 1.739 V
+     - 19
    * - ff_hot, 3.6 V
-     - 2.395 V
-     - +611 mV, -593 mV
-     - 1.758 V
+     - 2.394 V
+     - +610 mV, -592 mV
+     - 1.752 V
      - 8
 
 The gain holds at 1.2 times full scale. The outputs go beyond the MID window, and at the output
 peaks the n-wells (VMPH) of S4 and S6 at the Cf plates are forward by up to 0.16 V at tt and
-0.14 V at ff_hot, as design review R12 foresaw for outputs beyond 1.1 times full scale. The
-worst device is a LO-domain gate of the switch driver (XLC_HBP). The folding cascode M6 no
-longer overruns (it read 1.814 V before the replica bias of VCN1). The overrange case is a
-listed run of design review R12, outside the stress rows.
+0.14 V at ff_hot, as design review R12 foresaw for outputs beyond 1.1 times full scale. The run
+of commit 55f809f gave the same gain, 1.744 and 1.758 V, and 17 and 8 junctions. The overrange
+case is a listed run of design review R12, outside the stress rows.
