@@ -43,12 +43,14 @@ gds: $(PY)
 
 # datasheet curves: plain ngspice runs at tt, then the figures of the last `make signoff`
 STRESS_RUN ?= build/signoff/bagstack/spec/stress/ss_cold_vdd_3.6
+RAMP_RUN ?= build/signoff/bagstack/spec/ramp/tt_ramp_us_1_vdd_3.6
 plots: $(PY)
 	$(PY) doc/plots/make_plots.py step loop psrr
 
 signoff-plots: $(PY)
 	$(PY) doc/plots/make_plots.py corners build/signoff/bagstack/spec/values.csv
 	$(PY) doc/plots/make_plots.py stress $(STRESS_RUN)
+	$(PY) doc/plots/make_plots.py ramp $(RAMP_RUN)
 	$(PY) doc/plots/spec_table.py build/signoff/bagstack/spec/values.csv
 
 layout-plot: gds

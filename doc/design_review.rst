@@ -294,3 +294,206 @@ this issue:
   budgets stay listed (swdrv_budgets).
 - The operating point of the whole stage is found by Newton only from a start state (design
   review V7, doc/design_notes.rst), because the class-A rails give way under gmin stepping.
+
+Review of the closed and drawn stage
+------------------------------------
+
+The stage was read again once every row of the specification was met with the extracted OTA
+core (netlists, the ramp bench's waveforms at ff and 105 C, the pending list, the crossings
+record and a clean-clone CI run). Results are schematic figures with the extracted OTA core from
+the sign-off run of the clean-clone CI run named in the README, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by, result
+   * - W1
+     - VDDA ramp of 1 us to 3.6 V: 160 devices over 1.8 V, the ota_core mirrors at 3.03 to
+       3.58 V of VGD while the OTA bias was not yet up, and over 100 forward junctions.
+     - serious
+     - The NMOS ladder and the bias block's own sources take their current from XMPF, a 10 uA
+       diode with 0.5 pF on its cascode tap, so VCN1 and VCN2 are up before VBP opens the tail.
+       The OTA ladders have 0.5 pF of gate decoupling and VCMREF 1 pF, and the PMOS stack nodes
+       P7 to P10 have MIM to VDDA. The driver's rails still lag the ramp.
+     - ramp bench (stretch rows ramp_stress_v, ramp_stress_wells): 1.77 to 3.62 V and 81 to 134 junctions at the four corners, start-up rows 1.4 to 8.3 mV and at most 0.29 mV. No bias or OTA
+       device passes 1.8 V in seven of the eight ramp runs (design notes, Supply ramps: bias
+       and OTA devices). Open
+   * - W2
+     - Every domain window is a fixed fraction of VDDA, so at 3.0 V the MID window is
+       VMID +- 0.458 V against +-0.5 V of output, junctions are forward at 3.0 V and gain_error
+       reads -0.232 % at ff, 105 C and 3.0 V.
+     - serious
+     - Traced to the off switches on the outputs, whose gates sit on the window edges and
+       conduct at 105 C (design notes, Gain error at ff, 105 C and 3.0 V). A first cut of
+       VDDL-referred rails gave -0.014 % there, but broke the gain at ss_cold and was taken out
+       (Y1 to Y8 below).
+     - project rows gain_error_mismatch_ff_hot_3v0 (-0.365 to -0.170 % over the 10 samples) and stress_normal_wells_3v0
+       (8, 6, 0 and 4 junctions at tt, ss_cold, ss_hot and ff_hot), both pending
+   * - W3
+     - The crossings and the overrange case were last run before the readouts, the whole test
+       sequence and the VCL capacitors.
+     - serious
+     - make crossings and make overrange run again on the circuit of this review's fixes, with
+       the new short stress, VDDL ramp and brown-out benches at every crossing.
+     - doc/crossings.rst, run of commit 2d02efa
+   * - W4
+     - The planted cascode fault reran the 17.2 us stress bench at every corner, 577 s of a
+       1459 s CI run.
+     - minor
+     - Short normal-mode stress bench (2.4 us of full-scale steps at the 0.25 ns step limit),
+       and the fault aims at its row.
+     - fault cascode_body_on_substrate caught by stress_normal_v (1.901 to 1.985 V at the four corners); project rows
+       stress_normal_v and stress_normal_wells: 8, 6, 0 and 4 junctions at tt, ss_cold, ss_hot and ff_hot6
+   * - W5
+     - The loop bench at the crossing ff_hot_3v0 reached its operating point only through the
+       transient fallback.
+     - minor
+     - Start states at every supply that a locked or project row sets and at each crossing
+       (benches/include/start_state.py).
+     - crossings run: every loop case by plain Newton, 83.7 to 85.5 deg and 72.0 to 75.3 deg
+   * - W6
+     - offset_readout ran without mismatch, where the stage has no offset to read, and under
+       mismatch its figure was the offset itself.
+     - minor
+     - The figure is the bus reading against an ideal flip-around of the same sample's OTA,
+       whose input is read at the summing nodes, over the readout's feedback factor, under 4
+       mismatch samples at tt and ss_cold.
+     - project row offset_readout: -0.015 to +0.040 mV at tt and +0.009 to +0.048 mV at ss_cold over 4 samples, while the offsets read at the bus span -0.84 to +2.77 mV
+   * - W7
+     - benches/loop_offset.sp repeated 160 lines of benches/loop.sp.
+     - minor
+     - Both decks include benches/include/loop_stage.sp and keep only their title, test
+       controls, cell includes and start state.
+     - loop and loop_offset figures identical before and after at tt (85.056 deg, 86.913 deg,
+       3.0785 mV; 99.134 deg, 99.624 deg, 4.9372 mV, development runs)
+   * - W8
+     - At ff, 105 C and 3.0 V the gain read through the test mux is 0.30 % off, 0.24 % of it in
+       the held output.
+     - minor
+     - Same cause as W2: the held outputs at full scale sit beyond the off gates' window edges.
+     - project row mux_gain_ff_hot_3v0: 0.250 %, pending
+   * - W9
+     - The crossings configuration had no layout key for ota_core and ran a bare core
+       schematic.
+     - minor
+     - benches/crossings/crossings.toml gives ota_core its layout key.
+     - crossings run of commit 2d02efa
+   * - W10
+     - swdrv holds about 88,000 um2 of MIM and bias 17,000 um2, against 2,400 um2 for the gain
+       network.
+     - minor
+     - sizing/area.py (make area) estimates each block from its netlist. The bias decoupling
+       fell to about 2,100 um2 of MIM. The driver's rail decoupling was sized to the 30 mV
+       droop budget in the first cut of VDDL-referred rails, which is not kept.
+     - make area: the stage's devices take 118,000 um2, 0.18 mm2 with a routing factor of 1.5, of which swdrv 149,000 um2 (88,000 um2 of MIM)
+
+Review of the plan's additions
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by, result
+   * - X1
+     - VDDL late with VDDA at 3.6 V: the followers of VMNL, VMPL and VCL drain from VDDL, so
+       the rails fall to 0 V, a MIDP switch sees about 2.35 V and the MIDP latches keep an
+       unknown state.
+     - serious
+     - Open. The first cut of VDDL-referred rails drained every follower from VDDA and gave
+       the latches defaults, but still left 2.36 V on the MIDP cascodes (Y2).
+     - project rows ramp_vddl_v, ramp_vddl_wells, ramp_vddl_cm, ramp_vddl_gain: 2.64 to 2.90 V and 18 to 60 junctions at the four corners, start-up 3.4 to 8.8 mV and at most 0.13 mV, pending
+   * - X2
+     - Fixed fractions of VDDA cannot give a MID window of VMID +- 0.55 V at 3.0 V and spans
+       of 1.7 V at 3.6 V.
+     - serious
+     - Open. The first cut took the spans from VDDL through a reference amplifier and was
+       reviewed (Y1 to Y8 below). It is not kept.
+     - stress_normal_wells_3v0 and gain_error_mismatch_ff_hot_3v0, pending
+   * - X4
+     - The new modes and drawn blocks add runs, and CI would grow to about an hour.
+     - serious
+     - Faults on short benches, full searches as make targets.
+     - the CI time printed by .ci/run: 1210 s of wall time and 138 CPU minutes on 8 cores, the stage's faults 108 s (was 577 s)
+
+Review of the VDDL-referred domain scheme
+-----------------------------------------
+
+The first cut of rails referred to VDDL (swdrv.sp of merge commit 5ed9604) and the bias
+start-up changes were reviewed once by a reviewer who had only the specification, the plan and
+the netlists. The cases were worked by hand and with ngspice operating points and transients of
+copies of the netlists, at nominal and without mismatch. Because of Y4 and the gain figures at
+ss_cold the first cut was taken out of the netlist, and each finding stands for the next cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix asked for
+     - Covered by, result
+   * - Y1
+     - The local bias master was fed through 1.2 Mohm into about 17 pF of mirror gates, so the
+       rails left their windows for microseconds in every VDDA ramp (VHIL at VDDA, S1's n-well
+       0.69 V under INP).
+     - serious
+     - Masters fast enough to follow a 1 us ramp, the wide pull-downs on a gate of their own
+       or a start-up current.
+     - the first cut's last change made the masters four units each (design notes, Rails
+       late in a VDDA ramp); ramp rows stay open
+   * - Y2
+     - With VDDL at 0 V and VDDA at 3.6 V the MIDP cascodes on VDDL or VLO see 2.36 V of VGD,
+       and the reference input on VDDL 1.95 to 2.16 V.
+     - serious
+     - A cascode gate level that stays up without VDDL, and a cascode on the reference input.
+     - ramp_vddl rows, pending
+   * - Y3
+     - A 1 us VDDA fall takes VHIL to -0.93 V and VMNL to -0.40 V, which forwards the n-wells on
+       them.
+     - serious
+     - Clamp the low rails at VSSA and keep PMOS n-wells off VHIL and VMNL.
+     - brownout rows, pending
+   * - Y4
+     - S1's on-resistance at ss, -40 C, 3.0 V and VDDL 1.62 V reaches 2.6 to 4.0 kohm just above
+       mid-scale against 500 ohm, because the MID switches keep only 0.94 V of gate drive with
+       0.57 V of body bias.
+     - serious
+     - Low-Vt or wider MID switches, or a span reference that does not fall with VDDL.
+     - gain bench at ss_cold on the first cut: -0.173 % without mismatch, -0.689 % on one of
+       ten samples (development run); the cut was taken out
+   * - Y5
+     - The spans pass 1.7 V at 3.6 V and VDDL 1.8 V (MIDN 1.733 V at ss, 105 C), from 0.94 VDDL,
+       uncascoded span copies and a follower at 1.9 times its replica's density.
+     - serious
+     - Cascoded span copies, the follower at its replica's density, spans near 0.92 VDDL.
+     - open for the next cut
+   * - Y6
+     - With VDDL absent at 3.0 V and ss, -40 C the floor leaves VHIL at 1.833 V against CTRL at
+       1.595 V, so the HI p-wells are forward by 0.24 V, and with VDDL present the margin is
+       79 mV.
+     - serious
+     - Refer VHIL to the HI channel level (VBP less a fixed drop, within a 1.7 V span).
+     - open for the next cut
+   * - Y7
+     - swdrv draws 357 uA at tt, 3.6 times its budget.
+     - minor
+     - Restate the budget or cut the pull-downs once Y1 and Y2 are fixed.
+     - pending swdrv_budgets (330 uA with the driver as built)
+   * - Y8
+     - With VDDL absent the first cut's latch defaults close the P1 and P2 switches, against
+       the plan's rule that every switch is held open.
+     - minor
+     - Amend the rule with its reason (open switches left the outputs at 2.79 V), or hold the
+       outputs by a weak VDDA-domain path.
+     - open for the next cut

@@ -53,6 +53,11 @@ def deck(bench, after, folder, seed=None, replace=None):
     """Runs a bench at tt with extra lines after the lines that start as given."""
     body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n")
     lines = [body[0]] + header(seed)
+    shared = ".include $ROOT/benches/include/loop_stage.sp"
+    if shared in body:
+        # the hooks below look for lines of the shared loop netlist, so it is read in place
+        at = body.index(shared)
+        body[at:at + 1] = (ROOT / shared.split("$ROOT/")[1]).read_text().split("\n")
     for line in body[1:]:
         line = line.replace("$ROOT", str(ROOT))
         for start, new in (replace or {}).items():
@@ -225,7 +230,7 @@ def ramp_plot(run):
         rails.plot(time, np.real(plot.get_wave(trace)), label=rail.upper())
     rails.plot(time, np.real(plot.get_wave("v(vddl)")), "k:", label="VDDL")
     rails.set_ylabel("V")
-    rails.set_title(f"Domain rails and outputs, {run.name} (schematic)", fontsize=10)
+    rails.set_title(f"Domain rails and outputs, {run.name} (schematic, extracted OTA core)", fontsize=9)
     rails.legend(fontsize=7, ncol=4)
     for node, label in (("v(outp)", "OUTP"), ("v(outn)", "OUTN"), ("v(vocm)", "VOCM")):
         outputs.plot(time, np.real(plot.get_wave(node)), label=label)

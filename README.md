@@ -36,34 +36,55 @@ block simulations at each corner. The datasheet is doc/datasheet.md.
 
 ## Results
 
-In the clean-clone CI run of commit 70f3041 (`bash .ci/run`) every row of the specification and
-every project row is met at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V,
+In the clean-clone CI run of commit dc7a88a (`bash .ci/run`) every row of the
+specification is met at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V,
 105 C) and ff_hot (3.6 V, 105 C), with the OTA core simulated from its extracted layout and every
-other block from its schematic. The stage's sign-off ends SIGNOFF PASS with 24 of 24 rows, the
-drawn core's SIGNOFF PASS, and every planted fault is caught. The stretch row thd is met on the
-model (-97 dBc worst), and the stretch rows for supply ramps are missed (up to 3.61 V and 139
-forward junctions during a ramp). Every operating point of that run was found by plain Newton,
-with no transient fallback. The datasheet, doc/datasheet.md, gives every figure of that run by
-corner, and signoff/pending lists the items outside the rows that remain open.
+other block from its schematic, and every planted fault is caught. The stage's sign-off ends
+SIGNOFF OPEN: 29 of its 36 rows are met, and the seven open ones are project rows for the low
+end of the supply range and for power-up in every supply order, each listed with its best
+figure in signoff/pending. The drawn core's sign-off ends SIGNOFF PASS. The stretch row thd is
+met on the model, and the stretch rows for VDDA ramps are missed (up to 3.62 V and 134 forward
+junctions during a ramp). Every operating point of that run was found by plain Newton, with no
+transient fallback. The datasheet, doc/datasheet.md, gives every figure of that run by corner. The
+planted circuit faults rerun short benches: the cascode-body fault the 2.4 us normal-mode
+stress bench, the output-load fault the gain bench.
 
 The outputs are reset in every sampling phase, so each amplify phase moves every output by up
 to 0.5 V and the differential output by up to 1 V, and the settling row holds as it is worded
 for that step.
 
+The bias block now starts ahead of the OTA in a VDDA ramp: its NMOS ladder runs from a
+lightly decoupled 10 uA diode of its own, so the mirror cascodes are biased before VBP opens the
+tail, and in seven of the eight ramp runs no bias or OTA device passes 1.8 V (doc/design_notes.rst,
+Supply ramps: bias and OTA devices). The switch driver still takes its domain rails as fixed
+fractions of VDDA, and those rails set what remains open:
+
+- At 3.0 V the off gates of the output switches sit on the edges of a MID window of
+  VMID +- 0.458 V. At fast devices and 105 C they conduct at full scale, so the gain error there
+  reads -0.17 to -0.36 % under mismatch and the mux reading 0.25 %, and the short stress bench
+  finds up to 8 forward junctions at 3.0 V.
+- With VDDA at 3.6 V and VDDL absent, the followers of VMNL, VMPL and VCL drain from VDDL and
+  pull their rails down, so the VDDL ramp bench finds up to 2.9 V on driver devices.
+- When VDDA falls in 1 us the charge on the outputs, VICM and the rails has no path to VSSA, and
+  drains through forward well junctions.
+
+A first cut of rails referred to VDDL through a reference amplifier fixed the gain at 3.0 V
+(-0.014 %) but broke the gain at ss, -40 C (-0.689 % on one mismatch sample) and was reviewed
+with six serious findings (doc/design_review.rst, Y1 to Y8), so it was taken out again. It is
+the swdrv.sp of merge commit 5ed9604.
+
 The plain operating point of the stage wandered from ngspice's cold guess, and gmin stepping
 failed where the switch driver's class-A rails gave way (design review V7). Every clocked bench
-and the loop benches start Newton from their own solution at the nearest sign-off state,
-written by benches/include/start_state.py (`make start-state`, after any circuit change).
+and the loop benches start Newton from their own solution at the nearest state, written by
+benches/include/start_state.py (`make start-state`, after any circuit change), at every
+sign-off corner and supply that a row sets and at each crossing.
 
 The crossings of the supply, temperature and passive ranges that the four corners do not hold,
-and the overrange case, were run once outside CI (`make crossings`, `make overrange`) on commit
-55f809f and are recorded in doc/crossings.rst. They were not run again after the readouts, the
-sequencer and the VCL capacitors were added. In that run every row held at every crossing except
-two listed cases, both at the low end of the supply. At fast devices, 105 C and 3.0 V the gain
-read through the test mux was 0.30 % off (limit 0.1 %), and the stress bench at 3.0 V found well
-junctions forward by up to 0.35 V, because the switch driver's domain windows scale with VDDA.
-The specification's no-forward-well condition is at 3.6 V, where every corner and crossing has
-none.
+and the overrange case, were run again outside CI (`make crossings`, `make overrange`) on commit
+2d02efa and are recorded in doc/crossings.rst, with the VDDL ramp, brown-out and short stress
+benches at each crossing. Every row holds at every crossing except the cases that the pending
+list carries at the corners too: the gain and mux readings at fast devices, 105 C and 3.0 V, the
+forward junctions at 3.0 V, and the VDDL ramp and brown-out benches everywhere.
 
 ### Drawn OTA core
 
@@ -74,20 +95,59 @@ a b d c c a, so the three units of each M3a and M4a average to the position of t
 An n-tap ring on CS surrounds the quad's n-well and a p-tap ring on VSSA the mirrors. The core
 measures 948.33 um2, with 165 fF of extracted wiring capacitance. Its own configuration,
 signoff/ota_core.toml, runs DRC (Magic and KLayout), LVS (netgen), extraction and the loop
-bench's phase margin on the extracted core. In the CI run of commit 70f3041 it ends SIGNOFF PASS,
+bench's phase margin on the extracted core. In the CI run of commit dc7a88a it ends SIGNOFF PASS,
 with phase margins on the extracted core of 85.1, 84.3, 85.9 and 85.0 degrees at tt, ss_cold,
 ss_hot and ff_hot, and its planted layout fault (a mirror unit drawn on the wrong drain net) is
 caught by LVS.
 
 ![ota_core layout](doc/plots/ota_core_layout.png)
 
+### Area
+
+`make area` estimates each leaf cell from its netlist (sizing/area.py): MIM plates, MOS gates
+and diffusions and poly resistors, times 1.5 for routing. On commit dc7a88a it gives the stage
+118,300 um2 of devices and 0.178 mm2 in all, against the plan's aim of 0.06 mm2. Most of it is
+the switch driver's rail decoupling.
+
+| block | MIM (um2) | devices (um2) | estimate (um2) |
+|---|---|---|---|
+| bias | 12,380 | 12,872 | 19,308 |
+| ota_core | 0 | 339 | 508 (drawn: 948) |
+| ota_stack | 1,448 | 2,161 | 3,241 |
+| cmfb | 722 | 743 | 1,114 |
+| gainnet | 2,402 | 2,544 | 3,816 |
+| swdrv | 88,037 | 99,353 | 149,029 |
+| tmux | 0 | 338 | 507 |
+| stage | 104,990 | 118,349 | 177,524 |
+
 ### Run time
 
-The clean-clone run of `bash .ci/run` on commit 70f3041 took 1459 s of wall time and 124 CPU
-minutes on 8 cores. The stage's sign-off took 1344 s, of which 767 s for the rows and 577 s for
-the planted faults, and the core's 56 s. The stress bench is the longest run: 17.2 us of the
-whole stage at a step limited to 0.25 ns, which took 268 s at ss_cold and 3.6 V in a signoff sim run beside two others, and the
-cascode fault reruns it at every corner.
+The clean-clone run of `bash .ci/run` on commit dc7a88a took 1210 s of wall time and 138 CPU
+minutes on 8 cores. The stage's sign-off took 1090 s, of which 981 s for the rows and 108 s for
+the planted faults, and the core's 49 s. A whole run leaves about 11 GB in build/, most of it
+the raw files that the stress checker reads.
+
+The CPU time of each bench at tt is below, from one `signoff sim ... --corner tt --samples 0
+-j 1` run of each with four running at a time (commit dc7a88a, user time of the command over the
+simulated time of all its runs). The stress benches pay for their 0.25 ns step limit, and the
+loop benches for their AC runs.
+
+| bench | runs at tt | simulated | CPU s per simulated us |
+|---|---|---|---|
+| stage | 1 | 4.2 us | 7.3 |
+| gain | 3 | 2.4 us each | 7.8 |
+| loop | 1 | 3.0 us and AC | 15.9 |
+| loop_offset | 1 | 3.0 us and AC | 16.2 |
+| psrr | 1 | 6.8 us | 7.0 |
+| stress | 1 | 17.2 us | 16.6 |
+| stress_normal | 2 | 2.4 us each | 18.0 |
+| mux | 3 | 7.0 us each | 5.3 |
+| power | 1 | 3.0 us | 8.0 |
+| ramp, 1 us | 2 | 6.2 us each | 8.5 |
+| ramp_vddl, 1 us | 1 | 9.2 us | 5.9 |
+| brownout | 1 | 7.0 us | 6.6 |
+| offset | 1 | 6.0 us | 4.9 |
+| biasread | 1 | 17.0 us | 3.9 |
 
 The plots in doc/plots/ are drawn by doc/plots/make_plots.py (`make plots`, `make signoff-plots`)
 as the datasheet says, and doc/plots/ota_core_layout.png by doc/plots/layout_plot.py
@@ -110,6 +170,8 @@ start_biasread.sp), which are committed with their generator. `JOBS=3` limits th
 runs on a shared machine. After a change to rtl/, `make sequences` rewrites the sequencer's
 recorded outputs that drive the analog benches (benches/include/seq_gain.sp, seq_offset.sp,
 seq_bias.sp and seq_stress.sp).
+`make area` prints the area estimate of each block, and `make crossings` and `make overrange`
+run the crossing and overrange cases outside CI (doc/crossings.rst).
 
 The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with venv, GNU
 make, Magic, netgen and KLayout (for the drawn core's checks), Icarus Verilog, Yosys with

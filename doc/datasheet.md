@@ -11,16 +11,16 @@ the OTA offset and a copy of the bias current onto a two-wire analog test bus.
 
 | parameter | typical (tt, 3.3 V, 27 C) | over the four corners | source |
 |---|---|---|---|
-| gain | 4, 0.009 % error | -0.045 to +0.009 % error, -0.080 to +0.038 % with mismatch | schematic, extracted OTA core |
-| settling error 80 ns into the amplify phase, -1 V to +1 V step | 0.002 mV | 0.044 mV at most | schematic, extracted OTA core |
+| gain | 4, -0.002 % error | -0.058 to -0.002 % error, -0.092 to +0.025 % with mismatch | schematic, extracted OTA core |
+| settling error 80 ns into the amplify phase, -1 V to +1 V step | 0.002 mV | 0.079 mV at most | schematic, extracted OTA core |
 | phase margin, gain of 4, 2 pF a side | 85.1 deg at 27.5 MHz | 84.3 deg at least | schematic, extracted OTA core |
-| PSRR, DC to 1 MHz, with mismatch | 77.0 dB at least | 76.1 dB at least | schematic, extracted OTA core |
-| power, VDDA, VDDL, clocks and IREF | 2.65 mW | | schematic, extracted OTA core |
-| peak device voltage at 3.6 V, whole test sequence | 1.745 V | 1.762 V, no forward well | schematic, extracted OTA core |
-| output noise, differential (estimate) | 508 uV rms | 590 uV rms at most | model |
-| THD at 2 Vpp | -111 dBc | -97 dBc worst (ss_hot) | model |
+| PSRR, DC to 1 MHz, with mismatch | 75.5 dB at least | 74.1 dB at least | schematic, extracted OTA core |
+| power, VDDA, VDDL, clocks and IREF | 2.70 mW | | schematic, extracted OTA core |
+| peak device voltage at 3.6 V, whole test sequence | 1.745 V | 1.765 V, no forward well | schematic, extracted OTA core |
+| output noise, differential (estimate) | 516 uV rms | 590 uV rms at most | model |
+| THD at 2 Vpp | -111 dBc | -96 dBc worst (ss_hot) | model |
 
-Every figure in this datasheet comes from the clean-clone CI run of commit 70f3041
+Every figure in this datasheet comes from the clean-clone CI run of commit dc7a88a
 (`bash .ci/run`, which runs `signoff run signoff/bagstack.toml`) at the corners tt (3.3 V, 27 C),
 ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 105 C) and ff_hot (3.6 V, 105 C), unless another run is
 named. Schematic figures simulate the OTA core from its extracted layout and every other block
@@ -53,6 +53,22 @@ The sequencer is a separate standard-cell block on VDDL:
 
 The sequencer is rtl/tmseq.sv. It is routed in the stock OpenROAD flow on sky130_fd_sc_hd in a
 50 um by 50 um core.
+
+## Absolute maximum ratings
+
+The ratings are the conditions under which the benches hold every device at or under 1.8 V.
+Beyond them the 1.8 V devices are overstressed or a switch well conducts.
+
+| parameter | rating | reason |
+|---|---|---|
+| VDDA to VSSA, steady | 0 to 3.6 V | stress rows at 3.6 V |
+| VDDL to VSSA, steady | 0 to 1.8 V | the LO gates see VDDL across their oxide |
+| supply sequence | none rated yet | a VDDA ramp with VDDL present, a VDDL ramp after VDDA and a 1 us fall of VDDA all take devices over 1.8 V today (see Power-up) |
+| INP, INN, VOCM | VDDA/2 +- 11/72 VDDA, and within VSSA to VDDA | the MID window of the switch wells, +-0.458 V at 3.0 V |
+| PH1, PH1E, PH2, HOLD, TM0, TM1, PRE | 0 to VDDL | LO-domain gates |
+| ATB0, ATB1 | 0 to 47/72 VDDA | the bus PMOS n-well at VMPH, 2.35 V at 3.6 V |
+| IREF | 20 uA | the only current the benches apply |
+| junction temperature | -40 to 105 C | the corners |
 
 ## Normal operation
 
@@ -103,6 +119,28 @@ reading, where it drops TM without the clamp-level step, so the tester must rese
 only in normal mode. The switch states that each control gives are tabulated in
 doc/switch_states.rst, and the sequencer in doc/sequencer.rst.
 
+## Power-up
+
+The stage recovers from every supply order that the benches apply: 5 us after VDDA or VDDL has
+reached its level, the output common mode is within 9 mV of VOCM and the differential output
+within 0.3 mV of 4 times the input at every corner. Its devices are not yet protected while a
+supply moves, so no supply order is rated (Absolute maximum ratings).
+
+| case | bench | recovery 5 us after the ramp | worst device, forward junctions | source |
+|---|---|---|---|---|
+| VDDA from 0 to 3.6 V in 1 us and 10 us, VDDL, clocks and IREF present | ramp | 1.4 to 8.3 mV common mode, at most 0.29 mV differential | 1.77 to 3.62 V, 81 to 134 | schematic, extracted OTA core |
+| VDDL from 0 V after 3 us in 1 us and 10 us, VDDA at 3.6 V, clocks once VDDL is up | ramp_vddl | 3.4 to 8.8 mV common mode, at most 0.13 mV differential | 2.64 to 2.90 V, 18 to 60 | schematic, extracted OTA core |
+| VDDA from 3.6 V to 0 V in 1 us, VDDL, clocks and IREF present | brownout | | 1.86 to 1.95 V, 118 to 187 | schematic, extracted OTA core |
+
+In a VDDA ramp the bias comes up ahead of the OTA, and the overstress comes from the switch
+driver, whose domain rails lag the ramp behind their decoupling while the input and VOCM pins
+follow VDDA/2. With VDDL absent, the driver's low rails follow VDDL down, and when VDDA falls the
+charge on the outputs and rails drains through forward well junctions.
+
+![Power-up](plots/power_up.png)
+
+Domain rails and outputs through a 1 us VDDA ramp to 3.6 V at tt (ramp bench of the sign-off run).
+
 ## Electrical characteristics
 
 The table below was written by doc/plots/spec_table.py from spec/values.csv of that run. Each
@@ -116,37 +154,64 @@ logic_bench to flow_violations are logic and flow figures, run once.
 |---|---|---|---|---|---|---|---|
 | function_tt | stage.step_v | 1.98 to 2.02 V | 2 |  |  |  | schematic |
 | function | stage.step_v | 1.98 to 2.02 V | 2 | 1.999 | 1.999 | 1.999 | schematic |
-| gain_error | gain.err_pct | -0.2 to 0.2 % | 0.008935 | -0.02559 | -0.02925 | -0.04505 | schematic |
-| gain_error_mismatch | gain.err_pct | -0.2 to 0.2 % | -0.03364 to 0.03833 | -0.06401 to 0.02179 | -0.06232 to -0.003155 | -0.07985 to -0.01718 | schematic |
-| settling | stage.settle_err_mv | <= 2 mV | 0.0018 | 0.0014 | 0.0343 | 0.0441 | schematic |
-| phase_margin | loop.dm_pm_deg | >= 60 deg | 85.06 | 84.31 | 85.94 | 84.96 | schematic |
-| cmfb_margin | loop.cm_pm_deg | >= 50 deg | 86.91 | 86.89 | 87.02 | 86.97 | schematic |
-| psrr | psrr.psrr_db | >= 55 dB | 77.03 to 90.31 | 78.39 to 90.96 | 76.52 to 90.72 | 76.06 to 88.94 | schematic |
-| stress_v | stress.worst_v | <= 1.8 V | 1.745 | 1.761 | 1.74 | 1.762 | schematic |
+| gain_error | gain.err_pct | -0.2 to 0.2 % | -0.00181 | -0.02589 | -0.03381 | -0.05751 | schematic |
+| gain_error_mismatch | gain.err_pct | -0.2 to 0.2 % | -0.01883 to 0.0246 | -0.0504 to 0.0118 | -0.0596 to -0.007385 | -0.09205 to -0.02037 | schematic |
+| settling | stage.settle_err_mv | <= 2 mV | 0.0018 | 0.0014 | 0.0792 | 0.048 | schematic |
+| phase_margin | loop.dm_pm_deg | >= 60 deg | 85.06 | 84.32 | 85.93 | 84.98 | schematic |
+| cmfb_margin | loop.cm_pm_deg | >= 50 deg | 73.56 | 71.96 | 72.35 | 75.3 | schematic |
+| psrr | psrr.psrr_db | >= 55 dB | 75.5 to 96.09 | 76.2 to 87.54 | 74.07 to 92.97 | 74.76 to 97.73 | schematic |
+| stress_v | stress.worst_v | <= 1.8 V | 1.745 | 1.765 | 1.74 | 1.759 | schematic |
 | stress_wells | stress.fwd_wells | <= 0 junctions | 0 | 0 | 0 | 0 | schematic |
-| mux_gain | mux.gain_dev_pct | <= 0.1 % | 0.01763 | 0.002051 | 0.01117 | 0.004503 | schematic |
-| power | power.total_mw | <= 4 mW | 2.652 |  |  |  | schematic |
-| model_agreement | model.agree_pct | <= 0.05 % | 0.02492 | 0.01149 | 0.005665 | 0.0245 | schematic |
-| startup_cm | ramp.cm_err_mv | <= 25 mV | 6.616 to 7.514 | 8.39 to 9.192 | 1.899 to 3.9 | 6.843 to 7.27 | schematic |
-| startup_gain | ramp.vod_err_mv | <= 20 mV | 0.0798 to 0.0811 | 0.1152 to 0.2059 | 0.0999 to 0.1011 | 0.0926 to 0.0937 | schematic |
-| thd (stretch) | model.thd_dbc | <= -74 dBc | -110.9 | -113 | -96.65 | -106.1 | schematic |
-| ramp_stress_v (stretch) | ramp.worst_v | <= 1.8 V | 1.946 to 3.577 | 2.132 to 3.611 | 1.883 to 3.596 | 1.872 to 3.442 | schematic |
-| ramp_stress_wells (stretch) | ramp.fwd_wells | <= 0 junctions | 120 to 132 | 129 to 139 | 98 to 106 | 85 to 109 | schematic |
+| mux_gain | mux.gain_dev_pct | <= 0.1 % | 0.021 | 0.01177 | 0.01706 | 0.0494 | schematic |
+| power | power.total_mw | <= 4 mW | 2.696 |  |  |  | schematic |
+| model_agreement | model.agree_pct | <= 0.05 % | 0.01419 | 0.01172 | 0.009846 | 0.03688 | schematic |
+| startup_cm | ramp.cm_err_mv | <= 25 mV | 7.071 to 7.183 | 8.148 to 8.317 | 1.36 to 3.519 | 7.128 to 7.237 | schematic |
+| startup_gain | ramp.vod_err_mv | <= 20 mV | 0.0812 to 0.0814 | 0.0501 to 0.2942 | 0.1008 to 0.1022 | 0.0917 to 0.0921 | schematic |
+| thd (stretch) | model.thd_dbc | <= -74 dBc | -111.1 | -113 | -96.21 | -105.6 | schematic |
+| ramp_stress_v (stretch) | ramp.worst_v | <= 1.8 V | 1.868 to 3.599 | 2.084 to 3.616 | 1.769 to 3.532 | 1.873 to 3.512 | schematic |
+| ramp_stress_wells (stretch) | ramp.fwd_wells | <= 0 junctions | 121 to 130 | 131 to 134 | 95 to 107 | 81 to 110 | schematic |
 | logic_bench | seq_tb.failures | <= 0 failures | 0 |  |  |  | configured |
 | logic_reset | seq_tb.x_outputs | <= 0 outputs | 0 |  |  |  | configured |
 | flow_slack_slow | seq_flow.slack_slow_ns | >= 0 ns | 1.874 |  |  |  | configured |
 | flow_slack_fast | seq_flow.slack_fast_ns | >= 0 ns | 0.302 |  |  |  | configured |
 | flow_violations | seq_flow.violations | <= 0 violations | 0 |  |  |  | configured |
-| mux_gain_ss_cold_3v6 | mux.gain_dev_pct | <= 0.1 % |  | 0.0009 |  |  | schematic |
-| offset_readout | offset.offset_err_mv | -0.25 to 0.25 mV | 0.00125 | 0.0209 | 0.0021 | -0.00072 | schematic |
-| offset_phase_margin | loop_offset.dm_pm_deg | >= 60 deg | 99.13 | 69.48 | 89.12 | 129.1 | schematic |
-| bias_readout_settling | biasread.rd_settle_pct | <= 0.1 % | 0.02125 | 0.05997 | 0.02547 | 0.01136 | schematic |
+| mux_gain_ss_cold_3v6 | mux.gain_dev_pct | <= 0.1 % |  | 0.0048 |  |  | schematic |
+| offset_readout | offset.offset_err_mv | -0.25 to 0.25 mV | -0.01462 to 0.03979 | 0.008639 to 0.04812 |  |  | schematic |
+| offset_phase_margin | loop_offset.dm_pm_deg | >= 60 deg | 99.06 | 69.37 | 89.08 | 131.8 | schematic |
+| stress_normal_v | stress_normal.worst_v | <= 1.8 V | 1.744 | 1.75 | 1.74 | 1.752 | schematic |
+| stress_normal_wells | stress_normal.fwd_wells | <= 0 junctions | 0 | 0 | 0 | 0 | schematic |
+| stress_normal_wells_3v0 | stress_normal.fwd_wells | <= 0 junctions | 8 | 6 | 0 | 4 | schematic |
+| gain_error_mismatch_ff_hot_3v0 | gain.err_pct | -0.2 to 0.2 % |  |  |  | -0.3649 to -0.17 | schematic |
+| mux_gain_ff_hot_3v0 | mux.gain_dev_pct | <= 0.1 % |  |  |  | 0.2496 | schematic |
+| gain_error_input_cm | gain.err_pct | -0.2 to 0.2 % | -0.01441 to -0.00177 | -0.00674 to -0.00336 | -0.02933 to -0.02079 | -0.0637 to -0.03201 | schematic |
+| bias_readout_settling | biasread.rd_settle_pct | <= 0.1 % | 0.02136 | 0.06021 | 0.02553 | 0.01136 | schematic |
+| brownout_v | brownout.worst_v | <= 1.8 V | 1.902 | 1.946 | 1.936 | 1.859 | schematic |
+| brownout_wells | brownout.fwd_wells | <= 0 junctions | 156 | 187 | 153 | 118 | schematic |
+| ramp_vddl_v | ramp_vddl.worst_v | <= 1.8 V | 2.79 | 2.899 | 2.635 | 2.742 | schematic |
+| ramp_vddl_wells | ramp_vddl.fwd_wells | <= 0 junctions | 43 to 60 | 42 to 45 | 18 to 45 | 20 to 31 | schematic |
+| ramp_vddl_cm | ramp_vddl.cm_err_mv | <= 25 mV | 7.697 to 7.73 | 8.63 to 8.807 | 3.374 to 3.377 | 7.133 to 7.256 | schematic |
+| ramp_vddl_gain | ramp_vddl.vod_err_mv | <= 20 mV | 0.0717 | 0.0128 to 0.1318 | 0.0749 | 0.0914 to 0.0921 | schematic |
 
-The project rows at the end are our own. mux_gain_ss_cold_3v6 holds the mux reading at slow
-devices, -40 C and 3.6 V. offset_readout reads a 25 mV input held in the sampling phases through
-the offset readout, which must give 0.8 times it on the bus, and allows 0.25 mV, about 0.23 mV at
-the OTA input. offset_phase_margin is the margin of the flip-around loop at a feedback factor near
-0.9. bias_readout_settling compares the bus with VRD at the end of READ.
+The project rows at the end are our own, each with its reason in signoff/bagstack.toml.
+
+- mux_gain_ss_cold_3v6 holds the mux reading at slow devices, -40 C and 3.6 V.
+- offset_readout is what the offset readout adds under mismatch: the bus reading of a 25 mV input
+  held in the sampling phases, against what an ideal flip-around gives for the same sample (0.8
+  times the input plus the OTA's own input voltage over the readout's feedback factor of 0.885).
+  It allows 0.25 mV, about 0.22 mV at the OTA input, and runs 4 mismatch samples at tt and
+  ss_cold, where the offsets themselves read -0.84 to +2.77 mV at the bus.
+- offset_phase_margin is the margin of the flip-around loop at a feedback factor near 0.9.
+- stress_normal_v, stress_normal_wells and stress_normal_wells_3v0 hold the stress rows on a
+  short bench of full-scale steps in normal mode, at 3.6 V and at 3.0 V.
+- gain_error_mismatch_ff_hot_3v0 and mux_gain_ff_hot_3v0 hold the gain and mux rows at fast
+  devices, 105 C and 3.0 V, and gain_error_input_cm at both ends of the input common-mode range.
+- bias_readout_settling compares the bus with VRD at the end of READ.
+- brownout_v, brownout_wells and the ramp_vddl rows hold the stress and start-up rows through a
+  fall of VDDA and a late VDDL (Power-up).
+
+The rows brownout_v, brownout_wells, ramp_vddl_v, ramp_vddl_wells, stress_normal_wells_3v0,
+gain_error_mismatch_ff_hot_3v0 and mux_gain_ff_hot_3v0 are not met yet and stand in
+signoff/pending.
 
 ### Model
 
@@ -155,13 +220,13 @@ The model (doc/model.rst) takes its parameters from block benches at each corner
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | gain error, model (%) | -0.016 | -0.014 | -0.024 | -0.021 |
-| gain error, transistors (%) | +0.009 | -0.026 | -0.029 | -0.045 |
-| open-loop gain at zero and worst over +-0.5 V a side (dB) | 97.1, 93.2 | 97.6, 94.2 | 94.2, 83.0 | 94.8, 90.1 |
+| gain error, transistors (%) | -0.002 | -0.026 | -0.034 | -0.058 |
+| open-loop gain at zero and worst over +-0.5 V a side (dB) | 97.1, 93.3 | 97.7, 94.2 | 94.1, 82.6 | 94.8, 89.9 |
 | feedback factor, OTA input capacitance (fF) | 0.177, 297 | 0.179, 309 | 0.180, 284 | 0.176, 285 |
 | crossover (MHz), phase margin (deg) | 28.3, 84.2 | 31.0, 84.2 | 23.6, 84.4 | 26.0, 84.2 |
 | slew rate (V/us), slewing of 1 V (ns) | 124, 2.5 | 113, 3.7 | 118, 1.7 | 133, 1.4 |
-| output noise, kT/C and OTA (uV rms, estimate) | 309, 403 | 255, 352 | 323, 440 | 372, 458 |
-| input-referred noise (uV rms, estimate) | 127 | 109 | 137 | 147 |
+| output noise, kT/C and OTA (uV rms, estimate) | 309, 413 | 255, 353 | 323, 442 | 372, 458 |
+| input-referred noise (uV rms, estimate) | 129 | 109 | 137 | 147 |
 
 Noise is an estimate from ngspice's .noise, because ngspice has no periodic noise analysis and its
 devices are silent in transient. The transistor gain error carries about 0.02 % of numerical error
@@ -172,12 +237,12 @@ per volt, which the model leaves out (doc/design_notes.rst).
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| gain read through the mux, deviation (%) | 0.018 | 0.002 | 0.011 | 0.005 |
-| offset reading of a 25 mV input (mV, expected 20) | 20.001 | 20.021 | 20.002 | 19.999 |
-| offset loop crossover (MHz) | 102 | 132 | 94 | 60 |
-| bias reading ATB0 - ATB1 (mV) | 540.0 | 545.0 | 606.3 | 518.0 |
-| bias reading against VRD - VCL (%) | -0.044 | -0.121 | -0.033 | -0.018 |
-| bias readout enable delay after TM = 3 (ns) | 7.1 | 30.5 | 19.7 | 3.9 |
+| gain read through the mux, deviation (%) | 0.021 | 0.012 | 0.017 | 0.049 |
+| offset readout error under 4 mismatch samples (mV) | -0.015 to +0.040 | +0.009 to +0.048 | not run | not run |
+| offset loop crossover (MHz) | 102 | 132 | 94 | 55 |
+| bias reading ATB0 - ATB1 (mV) | 540.0 | 545.2 | 606.3 | 518.0 |
+| bias reading against VRD - VCL (%) | -0.044 | -0.123 | -0.034 | -0.018 |
+| bias readout enable delay after TM = 3 (ns) | 7.1 | 30.6 | 19.7 | 3.9 |
 
 The bias reading is the readout copy (2.5 IREF) times 11 kohm, so it moves with the resistor and
 the copy over the corners, from -5.8 % to +10.2 % against 50 uA times 11 kohm.
@@ -191,8 +256,8 @@ no routing, antenna or unrouted-net violation.
 
 The curves are drawn by doc/plots/make_plots.py. The step, loop-gain and PSRR curves come from
 plain ngspice runs at tt of the schematic (every block, the OTA core included, from its
-schematic, commit 2031a81; the later changes, the VCL capacitors and the release timing, act only in test mode). The gain-error and stress curves come from the sign-off run named
-above, with the OTA core extracted.
+schematic, circuit of commit dc7a88a). The gain-error, stress and power-up curves come from the
+sign-off run named above, with the OTA core extracted.
 
 ![Stage step response](plots/stage_step.png)
 
@@ -218,7 +283,7 @@ each corner.
 ![Stress map](plots/stress_map.png)
 
 The 25 most stressed devices over the stress bench at 3.6 V (normal operation at full scale,
-then the whole test sequence), at ff_hot, the corner with the highest peak.
+then the whole test sequence), at ss_cold, the corner with the highest peak (1.765 V).
 
 ## Layout
 
@@ -231,18 +296,18 @@ extracted was simulated with its extracted netlist in the stage.
 
 ## Open items
 
-Every row of the specification is met at the four corners. These items remain, each listed
-with its reason in signoff/pending:
+Every row of the specification is met at the four corners. These items remain, each listed with
+its reason and best figure in signoff/pending:
 
+- At 3.0 V the off gates of the output switches sit on the edges of the switch driver's MID
+  window, which is a fixed fraction of VDDA. At fast devices and 105 C the gain error reads
+  -0.17 to -0.36 % under mismatch (limit 0.2 %) and the mux reading 0.25 % (limit 0.1 %), and
+  the stress benches at 3.0 V find up to 11 forward junctions. The specification's stress
+  condition is 3.6 V, where there is none.
+- No supply order is yet free of overstress (Power-up).
 - The plan's switch-driver budgets (100 uA static, 1 ns edges, 1.5 ns non-overlap) are missed
   at 330 uA, 1.67 ns and 1.24 ns. The specification's power and settling rows are met with the
   driver as it is.
-- At the crossing of fast devices, 105 C and 3.0 V, which no sign-off corner holds, the gain read
-  through the test mux is 0.30 % off against 0.1 %.
-- At 3.0 V the stress bench finds well junctions forward by up to 0.35 V. The specification's
-  condition is 3.6 V, where there is none.
 - At 1.2 times full scale the Cf plates forward the S4 and S6 wells by up to 0.16 V.
-
-The stretch rows for supply ramps are missed: during a 1 us or 10 us ramp of VDDA some devices
-see up to 3.6 V and many wells are forward. The stage recovers its gain and common mode within
-the rows startup_cm and startup_gain.
+- The gain network, the OTA stack and the CMFB are not drawn yet, and the second gain setting
+  and the offset trim are not built.
