@@ -35,7 +35,7 @@ alterparam start_temp = $temp
 reset
 * dump = 1 keeps every node for the stress checker, at the stress bench's 0.25 ns step limit
 if dump < 0.5
-  save v(atb0) v(atb1) v(outp) v(outn) v(holds) v(xdut.s7n) v(xdut.s7p) v(xdut.p1n) v(xdut.p1p)
+  save v(atb0) v(atb1) v(outp) v(outn) v(holds) v(xdut.s7n) v(xdut.p1n) v(xdut.p1p)
   save v(xdut.vgp) v(xdut.vgn)
   save v(xdut.vmnl) v(xdut.vmnh) v(xdut.vmpl) v(xdut.vmph)
 end
@@ -70,21 +70,20 @@ echo "offset_out_err_mv = $&offset_out_err_mv"
 
 * S1 AGAINST S7
 * Half-swing crossings in one clock of CLAMP, PH1 rising at 1.2 us and falling at 1.2975 us. A
-* transmission gate counts as on from its first device on to its last device off.
+* transmission gate counts as on from its first device on to its last device off, and S7 is an
+* NMOS alone.
 let mid_n_wave = (v(xdut.vmnl) + v(xdut.vmnh))/2
 let mid_p_wave = (v(xdut.vmpl) + v(xdut.vmph))/2
 meas tran mid_n avg mid_n_wave from=1.1u to=1.4u
 meas tran mid_p avg mid_p_wave from=1.1u to=1.4u
 meas tran s7n_off when v(xdut.s7n)=$&mid_n fall=1 td=1.15u
-meas tran s7p_off when v(xdut.s7p)=$&mid_p rise=1 td=1.15u
 meas tran s1n_on when v(xdut.p1n)=$&mid_n rise=1 td=1.15u
 meas tran s1p_on when v(xdut.p1p)=$&mid_p fall=1 td=1.15u
 meas tran s1n_off when v(xdut.p1n)=$&mid_n fall=1 td=1.25u
 meas tran s1p_off when v(xdut.p1p)=$&mid_p rise=1 td=1.25u
 meas tran s7n_on when v(xdut.s7n)=$&mid_n rise=1 td=1.25u
-meas tran s7p_on when v(xdut.s7p)=$&mid_p fall=1 td=1.25u
-let s1_gap_ns = 1e9*(min(s1n_on, s1p_on) - max(s7n_off, s7p_off))
-let s7_gap_ns = 1e9*(min(s7n_on, s7p_on) - max(s1n_off, s1p_off))
+let s1_gap_ns = 1e9*(min(s1n_on, s1p_on) - s7n_off)
+let s7_gap_ns = 1e9*(s7n_on - max(s1n_off, s1p_off))
 echo "s1_after_s7_ns = $&s1_gap_ns"
 echo "s7_after_s1_ns = $&s7_gap_ns"
 .endc

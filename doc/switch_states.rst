@@ -29,10 +29,10 @@ amplify-phase switches stay closed and the sampling switches stay open across th
      - MIDN, MIDP
      - (PH2 or HOLD) and TM != 2
      - S3
-   * - S7N, S7P
-     - MIDN, MIDP
+   * - S7N
+     - MIDN
      - (PH2 or HOLD) and TM = 2
-     - S7, flip-around of the Cs bottom plates to the outputs
+     - S7, flip-around of the Cs bottom plates to the outputs, NMOS alone
    * - P1HN, P1HP
      - HI VHIL/VDDA
      - PH1 and not HOLD
@@ -121,8 +121,11 @@ amplify phase, so Cs and Cf are both flipped around the OTA with a feedback fact
 (Cs + Cf)/(Cs + Cf + Cin), near 0.9. The outputs then hold Cs/(Cs + Cf) of the input sampled in
 the last PH1 before HOLD, plus the OTA offset divided by the feedback factor, and TON puts them
 on the bus during READ. S7 is decoded from PH2 or HOLD like S6, and its LO gate is as deep as
-that of S3 on both sides, so it opens ahead of S1 with the margin that S3 has in normal
-operation. S1, S4 and S5 close only in PH1 and never while HOLD is high, so no sampling switch
+that of S3, so it opens ahead of S1 with the margin that S3 has in normal operation. S7 is an
+NMOS alone, because in the readout the outputs stay near VOCM, where its gate has 1.15 V of
+drive. It has no PMOS because a PMOS there would be off at VMPH, a few millivolts above a
+full-scale output, and in a gain check it would leak into the Cs bottom plates, which have no
+other path while HOLD is high. S1, S4 and S5 close only in PH1 and never while HOLD is high, so no sampling switch
 can fight the flip-around.
 
 The bias readout is TM = 3. RDP switches on the readout copy of the bias current (50 uA) for the

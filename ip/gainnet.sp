@@ -1,5 +1,5 @@
 .subckt gainnet VDDA VSSA INP INN VGP VGN OUTP OUTN VOCM VICM
-+ P1N P1P P1EN P1EP P2N P2P S3N S3P S7N S7P VMNL VMPH VS2NW
++ P1N P1P P1EN P1EP P2N P2P S3N S3P S7N VMNL VMPH VS2NW
 
 * SAMPLING CAPACITORS
 XCSP1 VGP BP sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 ; Cu = 0.5 pF, four make Cs
@@ -42,10 +42,11 @@ XS6PP FP P2P OUTP VMPH sky130_fd_pr__pfet_01v8 w=10.48 l=0.15 ad=3.0392 as=3.039
 XS6NN FN P2N OUTN VMNL sky130_fd_pr__nfet_01v8 w=5.24 l=0.15 ad=1.5196 as=1.5196 pd=11.06 ps=11.06 ; S6 NMOS
 XS6NP FN P2P OUTN VMPH sky130_fd_pr__pfet_01v8 w=10.48 l=0.15 ad=3.0392 as=3.0392 pd=21.54 ps=21.54 ; S6 PMOS
 * S7 FLIP-AROUND, OFFSET READOUT
+* NMOS alone, because the readout keeps the outputs near VOCM. A PMOS here is off at VMPH, a few
+* millivolts over a full-scale output, and at 105 C it leaked enough into the floating Cs bottom
+* plates to lift the summing nodes by 0.22 V over a 64-clock gain check.
 XS7PN BP S7N OUTP VMNL sky130_fd_pr__nfet_01v8 w=5.24 l=0.15 ad=1.5196 as=1.5196 pd=11.06 ps=11.06 ; S7 NMOS, puts Cs in the feedback path
-XS7PP BP S7P OUTP VMPH sky130_fd_pr__pfet_01v8 w=10.48 l=0.15 ad=3.0392 as=3.0392 pd=21.54 ps=21.54 ; S7 PMOS
 XS7NN BN S7N OUTN VMNL sky130_fd_pr__nfet_01v8 w=5.24 l=0.15 ad=1.5196 as=1.5196 pd=11.06 ps=11.06 ; S7 NMOS
-XS7NP BN S7P OUTN VMPH sky130_fd_pr__pfet_01v8 w=10.48 l=0.15 ad=3.0392 as=3.0392 pd=21.54 ps=21.54 ; S7 PMOS
 
 * BOTTOM PLATES AND WIRES
 CB1 BP VSSA 24f ; Cs bottom plate to substrate, estimated

@@ -41,7 +41,7 @@ Rtm1 tm1_src tm1 100
 Rpre pre_src pre 100
 
 XDUT vdda 0 vddl ibsn ibsp ph1 ph1e ph2 hold tm0 tm1 pre
-+ p1n p1p p1en p1ep p2n p2p s3n s3p s7n s7p p1hn p1hp p2hn p2hp
++ p1n p1p p1en p1ep p2n p2p s3n s3p s7n p1hn p1hp p2hn p2hp
 + ton top tcn tcp tpn tpp trn trp tbp tbn tbw tbc rdp
 + vmnh vmnl vmph vmpl vhil vcl vpb swdrv
 
@@ -53,7 +53,6 @@ Cp2p p2p 0 0.25p
 Cs3n s3n 0 0.05p
 Cs3p s3p 0 0.08p
 Cs7n s7n 0 0.05p
-Cs7p s7p 0 0.08p
 Cp1en p1en 0 0.06p
 Cp1ep p1ep 0 0.15p
 Cp1hn p1hn 0 0.03p
@@ -77,7 +76,7 @@ Cvpb vpb 0 0.04p
 Crdp rdp 0 0.1p
 
 .save v(vdda) v(vddl) v(vmid) v(vmnh) v(vmnl) v(vmph) v(vmpl) v(vhil) i(vvdda) i(vvddl)
-.save v(p1n) v(p1p) v(p1en) v(p1ep) v(p2n) v(p2p) v(s3n) v(s3p) v(s7n) v(s7p) v(p1hn) v(p1hp) v(p2hn) v(p2hp)
+.save v(p1n) v(p1p) v(p1en) v(p1ep) v(p2n) v(p2p) v(s3n) v(s3p) v(s7n) v(p1hn) v(p1hp) v(p2hn) v(p2hp)
 .save v(ton) v(top) v(tcn) v(tcp) v(tpn) v(tpp) v(trn) v(trp) v(tbp) v(tbn) v(tbw) v(rdp)
 .save v(ph1) v(ph2) v(ph1e) v(hold) v(ibsn) v(ibsp)
 .save v(xdut.p1p_ea) v(xdut.p1p_a) v(xdut.p1n_ea) v(xdut.p1n_a) v(xdut.p1h_eb) v(xdut.p1h_b) v(xdut.p1n_q) v(xdut.p1n_eb) v(xdut.p1n_b)
@@ -240,7 +239,7 @@ compose e_rd values 0 0 0 0 0 1 0
 compose e_tbn values 0 1 1 2 2 2 0
 compose e_tbw values 0 0 1 1 1 1 0
 let state_errors = 0
-foreach item p1n:mn:0:p1 p1p:mp:1:p1 p1hn:hi:0:p1 p1hp:hi:1:p1 p1en:lo:0:p1 p1ep:lo:1:p1 p2n:mn:0:p2 p2p:mp:1:p2 p2hn:hi:0:p2 p2hp:hi:1:p2 s3n:mn:0:s3 s3p:mp:1:s3 s7n:mn:0:s7 s7p:mp:1:s7 ton:mn:0:to top:mp:1:to tcn:mn:0:tc tcp:mp:1:tc tpn:mn:0:tp tpp:mp:1:tp trn:mn:0:tr trp:mp:1:tr rdp:hi:1:rd tbp:bus:1:z
+foreach item p1n:mn:0:p1 p1p:mp:1:p1 p1hn:hi:0:p1 p1hp:hi:1:p1 p1en:lo:0:p1 p1ep:lo:1:p1 p2n:mn:0:p2 p2p:mp:1:p2 p2hn:hi:0:p2 p2hp:hi:1:p2 s3n:mn:0:s3 s3p:mp:1:s3 s7n:mn:0:s7 ton:mn:0:to top:mp:1:to tcn:mn:0:tc tcp:mp:1:tc tpn:mn:0:tp tpp:mp:1:tp trn:mn:0:tr trp:mp:1:tr rdp:hi:1:rd tbp:bus:1:z
   set net = `echo $item | cut -d: -f1`
   set dom = `echo $item | cut -d: -f2`
   set kind = `echo $item | cut -d: -f3`

@@ -24,9 +24,9 @@ VINN inn 0 {vdd/2}
 xbias vdda 0 iref rdp vcl vhil vbp vcp1 vcp2 vcn1 vcn2 vicm vmid vcmref ibsn ibsp vrd vs2nw bias
 xota vdda 0 vgpi vgni outp outn ctrli vbp vcp1 vcp2 vcn1 vcn2 ota
 xcmfb vdda 0 outp outn vocm vcmref ctrlc p1n p1p p2n p2p p1hn p1hp p2hn p2hp vmnl vmph vhil cmfb
-xgain vdda 0 inp inn vgpf vgnf outp outn vocm vicm p1n p1p p1en p1ep p2n p2p s3n s3p s7n s7p vmnl vmph vs2nw gainnet
+xgain vdda 0 inp inn vgpf vgnf outp outn vocm vicm p1n p1p p1en p1ep p2n p2p s3n s3p s7n vmnl vmph vs2nw gainnet
 xdrv vdda 0 vddl ibsn ibsp ph1 ph1e ph2 hold tm0 tm1 pre
-+ p1n p1p p1en p1ep p2n p2p s3n s3p s7n s7p p1hn p1hp p2hn p2hp
++ p1n p1p p1en p1ep p2n p2p s3n s3p s7n p1hn p1hp p2hn p2hp
 + ton top tcn tcp tpn tpp trn trp tbp tbn tbw tbc rdp
 + vmnh vmnl vmph vmpl vhil vcl vpb swdrv
 xmux vdda 0 outp outn vrd atb0 atb1 ton top tcn tcp tpn tpp trn trp tbp tbn tbw tbc
