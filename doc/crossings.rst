@@ -68,8 +68,8 @@ Results
 -------
 
 Every figure is from the schematic with the OTA core extracted (``make crossings`` on commit
-2d02efa, with the bias start-up changes and the VDDA-fraction driver of the CI run named in the
-README). The four runs of the long stress bench first ran into the bench's 5 minute limit on a
+2d02efa, with the bias start-up changes and the VDDA-fraction driver of the clean-clone CI run of
+commit dc7a88a). The four runs of the long stress bench first ran into the bench's 5 minute limit on a
 loaded machine and were run again with the 15 minutes that the sign-off configuration gives
 them (same circuit). Misses are in bold.
 

@@ -282,8 +282,8 @@ TON under VMNL after the hold
 Without the clamp current the ratioed node rises faster, and TON fell 0.109 V under VMNL at
 5038 ns in the stress bench at ff_hot and 3.6 V, when the outputs move again under the gates of
 the 10 um T-switches after HOLD is released. TON now has 80 fF of MIM to VSSA instead of 20 fF,
-and the stress bench at ff_hot gives no forward junction (1.759 V worst device in the CI run named in
-the README).
+and the stress bench at ff_hot gives no forward junction (1.759 V worst device in the clean-clone CI run of
+commit dc7a88a).
 
 MIDN latch held half-flipped
 ----------------------------
@@ -839,3 +839,13 @@ level that keeps the sampled common mode is the input's own, so the keeper would
 weak switches from INP and INN. Its divider current would flow through S3 and add a
 differential error, and its long gates would kick the plates when HOLD moves. Removing the
 leaking device needed neither.
+
+Without S7's PMOS the short stress bench at ss, 105 C and 3.0 V found FP 0.1005 V over VMPH,
+which forwards the S4 and S6 PMOS drains into their n-wells, where the same run had given
+0.1000 V before. At the end of PH2, S3 and S6 open and kick the plates over VMPH, which is
+VMID + 0.458 V at 3.0 V. That corner had held with no margin, and taking S7's PMOS off the
+bottom plates tipped it. S3's PMOS is now as wide as its NMOS (5.24 um instead of 10.48 um), so that their channel
+charges roughly cancel on the bottom plates, and the same run gives 0.096 V. The settling at
+ss, 105 C reads 0.084 mV (0.075 mV before), and the gain error at ss, -40 C with the input
+common mode 0.3 V under and over VDDA/2 reads -0.005 and -0.004 %. These figures are from the
+stress_normal, stage and gain benches, schematic with the extracted OTA core, development runs.

@@ -5,7 +5,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
 the plan, and a second reading of the plan added three cases (C1 to C3). The table keeps each
 failing case, how serious it is, the fix as built, and the run that covers it with its result.
 Results are schematic figures, with the OTA core extracted, from the sign-off run of the
-clean-clone CI run named in the README, unless a block bench or another run is named.
+clean-clone CI run of commit dc7a88a, unless a block bench or another run is named.
 
 Serious findings
 ----------------
@@ -301,7 +301,7 @@ Review of the closed and drawn stage
 The stage was read again once every row of the specification was met with the extracted OTA
 core (netlists, the ramp bench's waveforms at ff and 105 C, the pending list, the crossings
 record and a clean-clone CI run). Results are schematic figures with the extracted OTA core from
-the sign-off run of the clean-clone CI run named in the README, unless another run is named.
+the sign-off run of the clean-clone CI run of commit dc7a88a, unless another run is named.
 
 .. list-table::
    :header-rows: 1

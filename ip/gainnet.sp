@@ -27,7 +27,7 @@ XS2NN VICM P1EN VGN VSSA sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 
 XS2NP VICM P1EP VGN VS2NW sky130_fd_pr__pfet_01v8_lvt w=9.29 l=0.35 ad=2.6941 as=2.6941 pd=19.16 ps=19.16 ; S2 PMOS
 * S3 BOTTOM-PLATE SHORT
 XS3N BP S3N BN VMNL sky130_fd_pr__nfet_01v8 w=5.24 l=0.15 ad=1.5196 as=1.5196 pd=11.06 ps=11.06 ; S3 NMOS
-XS3P BP S3P BN VMPH sky130_fd_pr__pfet_01v8 w=10.48 l=0.15 ad=3.0392 as=3.0392 pd=21.54 ps=21.54 ; S3 PMOS
+XS3P BP S3P BN VMPH sky130_fd_pr__pfet_01v8 w=5.24 l=0.15 ad=1.5196 as=1.5196 pd=11.06 ps=11.06 ; S3 PMOS, as wide as the NMOS so that their channel charges roughly cancel on the bottom plates
 * S4 FEEDBACK RESET
 XS4PN FP P1N VOCM VMNL sky130_fd_pr__nfet_01v8 w=2.33 l=0.15 ad=0.6757 as=0.6757 pd=5.24 ps=5.24 ; S4 NMOS, resets 0.5 pF
 XS4PP FP P1P VOCM VMPH sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 ; S4 PMOS
