@@ -849,3 +849,11 @@ charges roughly cancel on the bottom plates, and the same run gives 0.096 V. The
 ss, 105 C reads 0.084 mV (0.075 mV before), and the gain error at ss, -40 C with the input
 common mode 0.3 V under and over VDDA/2 reads -0.005 and -0.004 %. These figures are from the
 stress_normal, stage and gain benches, schematic with the extracted OTA core, development runs.
+
+At ff, 105 C and 3.0 V, where the MID window edges sit inside the output swing, the two changes
+moved the open rows there (CI run of commit 42391dd). The gain error under mismatch went from
+-0.365 to -0.170 % to -0.280 to -0.122 %, and the mux reading from 0.250 % to 0.302 %, 0.246 %
+of it already in the held output. The cause of the mux change is not traced. The gain check at
+full length at that crossing still finds 6 forward junctions, but at most 0.127 V instead of
+0.357 V, since the summing nodes no longer drift (stress_hold bench, commit 42391dd against the
+circuit of commit dc7a88a, development runs).

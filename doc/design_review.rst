@@ -391,6 +391,12 @@ the sign-off run of the clean-clone CI run of commit dc7a88a, unless another run
        fell to about 2,100 um2 of MIM. The driver's rail decoupling was sized to the 30 mV
        droop budget in the first cut of VDDL-referred rails, which is not kept.
      - make area: the stage's devices take 118,000 um2, 0.18 mm2 with a routing factor of 1.5, of which swdrv 149,000 um2 (88,000 um2 of MIM)
+   * - W11
+     - 64-clock gain check at ff_hot: S7's PMOS leaks into the floating Cs plates, and the
+       release forwards S4 and S6 p-wells 0.229 V.
+     - serious
+     - S7 is an NMOS alone.
+     - stress_hold rows, CI run of commit 42391dd: 1.752 V, 0 junctions
 
 Review of the plan's additions
 ------------------------------

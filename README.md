@@ -36,18 +36,26 @@ block simulations at each corner. The datasheet is doc/datasheet.md.
 
 ## Results
 
-In the clean-clone CI run of commit dc7a88a (`bash .ci/run`) every row of the
+In the clean-clone CI run of commit 42391dd (`bash .ci/run`) every row of the
 specification is met at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V,
 105 C) and ff_hot (3.6 V, 105 C), with the OTA core simulated from its extracted layout and every
 other block from its schematic, and every planted fault is caught. The stage's sign-off ends
-SIGNOFF OPEN: 29 of its 36 rows are met, and the seven open ones are project rows for the low
+SIGNOFF OPEN: 31 of its 38 rows are met, and the seven open ones are project rows for the low
 end of the supply range and for power-up in every supply order, each listed with its best
 figure in signoff/pending. The drawn core's sign-off ends SIGNOFF PASS. The stretch row thd is
-met on the model, and the stretch rows for VDDA ramps are missed (up to 3.62 V and 134 forward
+met on the model, and the stretch rows for VDDA ramps are missed (up to 3.62 V and 131 forward
 junctions during a ramp). Every operating point of that run was found by plain Newton, with no
 transient fallback. The datasheet, doc/datasheet.md, gives every figure of that run by corner. The
 planted circuit faults rerun short benches: the cascode-body fault the 2.4 us normal-mode
 stress bench, the output-load fault the gain bench.
+
+The stress bench replays the whole test sequence with each reading held for 8 clocks. The
+project rows stress_hold_v and stress_hold_wells run the gain check as the sequencer does, with
+64 clocks of READ and full scale held at 3.6 V, at ff_hot, where leakage through the hold is
+greatest: 1.752 V and no forward junction. The flip-around switch S7 is an NMOS alone, because a
+PMOS there, off only millivolts above a full-scale output, leaked into the floating Cs bottom
+plates through the hold (doc/design_notes.rst, Summing nodes drifting through a full-length gain
+check).
 
 The outputs are reset in every sampling phase, so each amplify phase moves every output by up
 to 0.5 V and the differential output by up to 1 V, and the settling row holds as it is worded
@@ -61,7 +69,7 @@ fractions of VDDA, and those rails set what remains open:
 
 - At 3.0 V the off gates of the output switches sit on the edges of a MID window of
   VMID +- 0.458 V. At fast devices and 105 C they conduct at full scale, so the gain error there
-  reads -0.17 to -0.36 % under mismatch and the mux reading 0.25 %, and the short stress bench
+  reads -0.12 to -0.28 % under mismatch and the mux reading 0.30 %, and the short stress bench
   finds up to 8 forward junctions at 3.0 V.
 - With VDDA at 3.6 V and VDDL absent, the followers of VMNL, VMPL and VCL drain from VDDL and
   pull their rails down, so the VDDL ramp bench finds up to 2.9 V on driver devices.
@@ -84,7 +92,8 @@ and the overrange case, were run again outside CI (`make crossings`, `make overr
 2d02efa and are recorded in doc/crossings.rst, with the VDDL ramp, brown-out and short stress
 benches at each crossing. Every row holds at every crossing except the cases that the pending
 list carries at the corners too: the gain and mux readings at fast devices, 105 C and 3.0 V, the
-forward junctions at 3.0 V, and the VDDL ramp and brown-out benches everywhere.
+forward junctions at 3.0 V, and the VDDL ramp and brown-out benches everywhere. That run predates
+the change to S3 and S7, and the crossings have not been run again since.
 
 ### Drawn OTA core
 
@@ -95,8 +104,8 @@ a b d c c a, so the three units of each M3a and M4a average to the position of t
 An n-tap ring on CS surrounds the quad's n-well and a p-tap ring on VSSA the mirrors. The core
 measures 948.33 um2, with 165 fF of extracted wiring capacitance. Its own configuration,
 signoff/ota_core.toml, runs DRC (Magic and KLayout), LVS (netgen), extraction and the loop
-bench's phase margin on the extracted core. In the CI run of commit dc7a88a it ends SIGNOFF PASS,
-with phase margins on the extracted core of 85.1, 84.3, 85.9 and 85.0 degrees at tt, ss_cold,
+bench's phase margin on the extracted core. In the CI run of commit 42391dd it ends SIGNOFF PASS,
+with phase margins on the extracted core of 85.2, 84.5, 86.0 and 85.2 degrees at tt, ss_cold,
 ss_hot and ff_hot, and its planted layout fault (a mirror unit drawn on the wrong drain net) is
 caught by LVS.
 
@@ -105,8 +114,8 @@ caught by LVS.
 ### Area
 
 `make area` estimates each leaf cell from its netlist (sizing/area.py): MIM plates, MOS gates
-and diffusions and poly resistors, times 1.5 for routing. On commit dc7a88a it gives the stage
-118,300 um2 of devices and 0.178 mm2 in all, against the plan's aim of 0.06 mm2. Most of it is
+and diffusions and poly resistors, times 1.5 for routing. On commit 42391dd it gives the stage
+118,300 um2 of devices and 0.177 mm2 in all, against the plan's aim of 0.06 mm2. Most of it is
 the switch driver's rail decoupling.
 
 | block | MIM (um2) | devices (um2) | estimate (um2) |
@@ -115,22 +124,28 @@ the switch driver's rail decoupling.
 | ota_core | 0 | 339 | 508 (drawn: 948) |
 | ota_stack | 1,448 | 2,161 | 3,241 |
 | cmfb | 722 | 743 | 1,114 |
-| gainnet | 2,402 | 2,544 | 3,816 |
-| swdrv | 88,037 | 99,353 | 149,029 |
+| gainnet | 2,402 | 2,525 | 3,787 |
+| swdrv | 88,037 | 99,351 | 149,027 |
 | tmux | 0 | 338 | 507 |
-| stage | 104,990 | 118,349 | 177,524 |
+| stage | 104,990 | 118,328 | 177,492 |
 
 ### Run time
 
-The clean-clone run of `bash .ci/run` on commit dc7a88a took 1210 s of wall time and 138 CPU
-minutes on 8 cores. The stage's sign-off took 1090 s, of which 981 s for the rows and 108 s for
-the planted faults, and the core's 49 s. A whole run leaves about 11 GB in build/, most of it
+The clean-clone run of `bash .ci/run` on commit 42391dd took 1902 s of wall time and 213 CPU
+minutes on 8 cores, over the aim of 30 minutes. The stage's sign-off took 1737 s, of which 1601 s
+for the rows and 135 s for the planted faults, and the core's 78 s. The run of commit dc7a88a had
+taken 1210 s and 138 CPU minutes. Of the difference, the one new run (stress_hold at ff_hot)
+accounts for about 400 s. The rest is mostly the machine: the stage bench at tt, run alone here,
+takes 39.8 s of CPU time on the circuit of commit dc7a88a and 42.3 s on this one, against
+30.7 s when the table below was measured. A whole run leaves about 12 GB in build/, most of it
 the raw files that the stress checker reads.
 
 The CPU time of each bench at tt is below, from one `signoff sim ... --corner tt --samples 0
 -j 1` run of each with four running at a time (commit dc7a88a, user time of the command over the
 simulated time of all its runs). The stress benches pay for their 0.25 ns step limit, and the
-loop benches for their AC runs.
+loop benches for their AC runs. stress_hold was timed the same way on commit 42391dd, on a
+machine on which the stage, gain and psrr benches took 1.5 to 1.6 times the CPU time in the
+table.
 
 | bench | runs at tt | simulated | CPU s per simulated us |
 |---|---|---|---|
@@ -140,6 +155,7 @@ loop benches for their AC runs.
 | loop_offset | 1 | 3.0 us and AC | 16.2 |
 | psrr | 1 | 6.8 us | 7.0 |
 | stress | 1 | 17.2 us | 16.6 |
+| stress_hold | none, 1 at ff_hot | 18.2 us | 19.2 |
 | stress_normal | 2 | 2.4 us each | 18.0 |
 | mux | 3 | 7.0 us each | 5.3 |
 | power | 1 | 3.0 us | 8.0 |

@@ -11,16 +11,16 @@ the OTA offset and a copy of the bias current onto a two-wire analog test bus.
 
 | parameter | typical (tt, 3.3 V, 27 C) | over the four corners | source |
 |---|---|---|---|
-| gain | 4, -0.002 % error | -0.058 to -0.002 % error, -0.092 to +0.025 % with mismatch | schematic, extracted OTA core |
-| settling error 80 ns into the amplify phase, -1 V to +1 V step | 0.002 mV | 0.079 mV at most | schematic, extracted OTA core |
-| phase margin, gain of 4, 2 pF a side | 85.1 deg at 27.5 MHz | 84.3 deg at least | schematic, extracted OTA core |
-| PSRR, DC to 1 MHz, with mismatch | 75.5 dB at least | 74.1 dB at least | schematic, extracted OTA core |
+| gain | 4, -0.0003 % error | -0.031 to -0.0003 % error, -0.085 to +0.026 % with mismatch | schematic, extracted OTA core |
+| settling error 80 ns into the amplify phase, -1 V to +1 V step | 0.002 mV | 0.084 mV at most | schematic, extracted OTA core |
+| phase margin, gain of 4, 2 pF a side | 85.2 deg at 27.5 MHz | 84.5 deg at least | schematic, extracted OTA core |
+| PSRR, DC to 1 MHz, with mismatch | 75.4 dB at least | 74.2 dB at least | schematic, extracted OTA core |
 | power, VDDA, VDDL, clocks and IREF | 2.70 mW | | schematic, extracted OTA core |
-| peak device voltage at 3.6 V, whole test sequence | 1.745 V | 1.765 V, no forward well | schematic, extracted OTA core |
+| peak device voltage at 3.6 V, whole test sequence | 1.745 V | 1.764 V, no forward well, also through a full-length gain check at ff_hot | schematic, extracted OTA core |
 | output noise, differential (estimate) | 516 uV rms | 590 uV rms at most | model |
 | THD at 2 Vpp | -111 dBc | -96 dBc worst (ss_hot) | model |
 
-Every figure in this datasheet comes from the clean-clone CI run of commit dc7a88a
+Every figure in this datasheet comes from the clean-clone CI run of commit 42391dd
 (`bash .ci/run`, which runs `signoff run signoff/bagstack.toml`) at the corners tt (3.3 V, 27 C),
 ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 105 C) and ff_hot (3.6 V, 105 C), unless another run is
 named. Schematic figures simulate the OTA core from its extracted layout and every other block
@@ -96,6 +96,12 @@ and then precharges it to VDDA/2, so that neither the 50 pF bus nor the tester's
 pulls an output or a switch beyond its rating. HOLD changes only inside PH2, and a clamp-level
 step of at least 0.3 us precedes every change of TM.
 
+Through READ the summing nodes and the Cs bottom plates have no common-mode reference, so only
+leakage moves them. At 3.6 V a full-scale gain check held for the whole 64 clocks keeps every
+device at or under 1.752 V and leaves no junction forward at the first sampling phase after the
+hold (stress_hold, ff_hot). The stress rows over the whole sequence come from a bench that holds
+each reading for 8 clocks.
+
 | step | TM | on ATB0 and ATB1 | the tester reads |
 |---|---|---|---|
 | gain check | 1 | OUTP and OUTN, held in an amplify phase | ATB0 - ATB1 = 4 times the sampled differential input |
@@ -111,13 +117,13 @@ Each step runs through four states, counted in PH2 clocks:
 | READ | 0 | 1 | 64 | carries the reading |
 | RELEASE | 0 | 0 | 6 | clamped back to VCL |
 
-A whole sequence takes 246 clocks (49.2 us), after which TM returns to 0 and the bus is
-released. In the offset readout S3 stays open and the flip-around switch S7 joins S6 in every
-amplify phase. In the bias readout a copy of the bias current is switched on for the whole step,
-and it is off in every other mode. A reset clears every output at once, also in the middle of a
-reading, where it drops TM without the clamp-level step, so the tester must reset the sequencer
-only in normal mode. The switch states that each control gives are tabulated in
-doc/switch_states.rst, and the sequencer in doc/sequencer.rst.
+A whole sequence takes 246 clocks (49.2 us), after which TM returns to 0 and the bus is released. In
+the offset readout S3 stays open and the flip-around switch S7, an NMOS alone, joins S6 in every
+amplify phase. In the bias readout a copy of the bias current is switched on for the whole step, and
+it is off in every other mode. A reset clears every output at once, also in the middle of a reading,
+where it drops TM without the clamp-level step, so the tester must reset the sequencer only in
+normal mode. The switch states that each control gives are tabulated in doc/switch_states.rst, and
+the sequencer in doc/sequencer.rst.
 
 ## Power-up
 
@@ -128,9 +134,9 @@ supply moves, so no supply order is rated (Absolute maximum ratings).
 
 | case | bench | recovery 5 us after the ramp | worst device, forward junctions | source |
 |---|---|---|---|---|
-| VDDA from 0 to 3.6 V in 1 us and 10 us, VDDL, clocks and IREF present | ramp | 1.4 to 8.3 mV common mode, at most 0.29 mV differential | 1.77 to 3.62 V, 81 to 134 | schematic, extracted OTA core |
-| VDDL from 0 V after 3 us in 1 us and 10 us, VDDA at 3.6 V, clocks once VDDL is up | ramp_vddl | 3.4 to 8.8 mV common mode, at most 0.13 mV differential | 2.64 to 2.90 V, 18 to 60 | schematic, extracted OTA core |
-| VDDA from 3.6 V to 0 V in 1 us, VDDL, clocks and IREF present | brownout | | 1.86 to 1.95 V, 118 to 187 | schematic, extracted OTA core |
+| VDDA from 0 to 3.6 V in 1 us and 10 us, VDDL, clocks and IREF present | ramp | 1.7 to 8.0 mV common mode, at most 0.15 mV differential | 1.77 to 3.62 V, 77 to 131 | schematic, extracted OTA core |
+| VDDL from 0 V after 3 us in 1 us and 10 us, VDDA at 3.6 V, clocks once VDDL is up | ramp_vddl | 3.5 to 9.0 mV common mode, at most 0.26 mV differential | 2.64 to 2.90 V, 16 to 57 | schematic, extracted OTA core |
+| VDDA from 3.6 V to 0 V in 1 us, VDDL, clocks and IREF present | brownout | | 1.86 to 1.95 V, 115 to 182 | schematic, extracted OTA core |
 
 In a VDDA ramp the bias comes up ahead of the OTA, and the overstress comes from the switch
 driver, whose domain rails lag the ramp behind their decoupling while the input and VOCM pins
@@ -153,44 +159,46 @@ logic_bench to flow_violations are logic and flow figures, run once.
 | row | figure | limit | tt | ss_cold | ss_hot | ff_hot | netlist |
 |---|---|---|---|---|---|---|---|
 | function_tt | stage.step_v | 1.98 to 2.02 V | 2 |  |  |  | schematic |
-| function | stage.step_v | 1.98 to 2.02 V | 2 | 1.999 | 1.999 | 1.999 | schematic |
-| gain_error | gain.err_pct | -0.2 to 0.2 % | -0.00181 | -0.02589 | -0.03381 | -0.05751 | schematic |
-| gain_error_mismatch | gain.err_pct | -0.2 to 0.2 % | -0.01883 to 0.0246 | -0.0504 to 0.0118 | -0.0596 to -0.007385 | -0.09205 to -0.02037 | schematic |
-| settling | stage.settle_err_mv | <= 2 mV | 0.0018 | 0.0014 | 0.0792 | 0.048 | schematic |
-| phase_margin | loop.dm_pm_deg | >= 60 deg | 85.06 | 84.32 | 85.93 | 84.98 | schematic |
-| cmfb_margin | loop.cm_pm_deg | >= 50 deg | 73.56 | 71.96 | 72.35 | 75.3 | schematic |
-| psrr | psrr.psrr_db | >= 55 dB | 75.5 to 96.09 | 76.2 to 87.54 | 74.07 to 92.97 | 74.76 to 97.73 | schematic |
-| stress_v | stress.worst_v | <= 1.8 V | 1.745 | 1.765 | 1.74 | 1.759 | schematic |
+| function | stage.step_v | 1.98 to 2.02 V | 2 | 1.999 | 2 | 1.999 | schematic |
+| gain_error | gain.err_pct | -0.2 to 0.2 % | -0.00032 | -0.01638 | -0.02889 | -0.03104 | schematic |
+| gain_error_mismatch | gain.err_pct | -0.2 to 0.2 % | -0.01795 to 0.02633 | -0.0476 to 0.008615 | -0.05479 to -0.00195 | -0.08477 to 0.01648 | schematic |
+| settling | stage.settle_err_mv | <= 2 mV | 0.0015 | 0.0016 | 0.0839 | 0.0381 | schematic |
+| phase_margin | loop.dm_pm_deg | >= 60 deg | 85.16 | 84.55 | 86.05 | 85.17 | schematic |
+| cmfb_margin | loop.cm_pm_deg | >= 50 deg | 73.48 | 71.87 | 72.25 | 75.22 | schematic |
+| psrr | psrr.psrr_db | >= 55 dB | 75.42 to 94.81 | 76.38 to 87.56 | 74.2 to 93.61 | 74.62 to 93.46 | schematic |
+| stress_v | stress.worst_v | <= 1.8 V | 1.745 | 1.764 | 1.739 | 1.759 | schematic |
 | stress_wells | stress.fwd_wells | <= 0 junctions | 0 | 0 | 0 | 0 | schematic |
-| mux_gain | mux.gain_dev_pct | <= 0.1 % | 0.021 | 0.01177 | 0.01706 | 0.0494 | schematic |
-| power | power.total_mw | <= 4 mW | 2.696 |  |  |  | schematic |
-| model_agreement | model.agree_pct | <= 0.05 % | 0.01419 | 0.01172 | 0.009846 | 0.03688 | schematic |
-| startup_cm | ramp.cm_err_mv | <= 25 mV | 7.071 to 7.183 | 8.148 to 8.317 | 1.36 to 3.519 | 7.128 to 7.237 | schematic |
-| startup_gain | ramp.vod_err_mv | <= 20 mV | 0.0812 to 0.0814 | 0.0501 to 0.2942 | 0.1008 to 0.1022 | 0.0917 to 0.0921 | schematic |
+| mux_gain | mux.gain_dev_pct | <= 0.1 % | 0.00311 | 0.001821 | 0.01731 | 0.03489 | schematic |
+| power | power.total_mw | <= 4 mW | 2.695 |  |  |  | schematic |
+| model_agreement | model.agree_pct | <= 0.05 % | 0.01568 | 0.002215 | 0.00493 | 0.01042 | schematic |
+| startup_cm | ramp.cm_err_mv | <= 25 mV | 5.779 to 7.063 | 6.665 to 7.977 | 1.664 to 3.6 | 6.845 to 7.067 | schematic |
+| startup_gain | ramp.vod_err_mv | <= 20 mV | 0.0813 to 0.0821 | 0.0508 to 0.151 | 0.1019 to 0.1028 | 0.0921 to 0.0931 | schematic |
 | thd (stretch) | model.thd_dbc | <= -74 dBc | -111.1 | -113 | -96.21 | -105.6 | schematic |
-| ramp_stress_v (stretch) | ramp.worst_v | <= 1.8 V | 1.868 to 3.599 | 2.084 to 3.616 | 1.769 to 3.532 | 1.873 to 3.512 | schematic |
-| ramp_stress_wells (stretch) | ramp.fwd_wells | <= 0 junctions | 121 to 130 | 131 to 134 | 95 to 107 | 81 to 110 | schematic |
+| ramp_stress_v (stretch) | ramp.worst_v | <= 1.8 V | 1.868 to 3.599 | 2.104 to 3.616 | 1.77 to 3.534 | 1.873 to 3.513 | schematic |
+| ramp_stress_wells (stretch) | ramp.fwd_wells | <= 0 junctions | 115 to 128 | 125 to 131 | 91 to 115 | 77 to 109 | schematic |
 | logic_bench | seq_tb.failures | <= 0 failures | 0 |  |  |  | configured |
 | logic_reset | seq_tb.x_outputs | <= 0 outputs | 0 |  |  |  | configured |
 | flow_slack_slow | seq_flow.slack_slow_ns | >= 0 ns | 1.874 |  |  |  | configured |
 | flow_slack_fast | seq_flow.slack_fast_ns | >= 0 ns | 0.302 |  |  |  | configured |
 | flow_violations | seq_flow.violations | <= 0 violations | 0 |  |  |  | configured |
-| mux_gain_ss_cold_3v6 | mux.gain_dev_pct | <= 0.1 % |  | 0.0048 |  |  | schematic |
-| offset_readout | offset.offset_err_mv | -0.25 to 0.25 mV | -0.01462 to 0.03979 | 0.008639 to 0.04812 |  |  | schematic |
-| offset_phase_margin | loop_offset.dm_pm_deg | >= 60 deg | 99.06 | 69.37 | 89.08 | 131.8 | schematic |
-| stress_normal_v | stress_normal.worst_v | <= 1.8 V | 1.744 | 1.75 | 1.74 | 1.752 | schematic |
+| mux_gain_ss_cold_3v6 | mux.gain_dev_pct | <= 0.1 % |  | 0.0132 |  |  | schematic |
+| offset_readout | offset.offset_err_mv | -0.25 to 0.25 mV | -0.01385 to 0.04022 | 0.01938 to 0.06236 |  |  | schematic |
+| offset_phase_margin | loop_offset.dm_pm_deg | >= 60 deg | 98.61 | 69.33 | 88.26 | 131.3 | schematic |
+| stress_normal_v | stress_normal.worst_v | <= 1.8 V | 1.744 | 1.75 | 1.739 | 1.752 | schematic |
 | stress_normal_wells | stress_normal.fwd_wells | <= 0 junctions | 0 | 0 | 0 | 0 | schematic |
+| stress_hold_v | stress_hold.worst_v | <= 1.8 V |  |  |  | 1.752 | schematic |
+| stress_hold_wells | stress_hold.fwd_wells | <= 0 junctions |  |  |  | 0 | schematic |
 | stress_normal_wells_3v0 | stress_normal.fwd_wells | <= 0 junctions | 8 | 6 | 0 | 4 | schematic |
-| gain_error_mismatch_ff_hot_3v0 | gain.err_pct | -0.2 to 0.2 % |  |  |  | -0.3649 to -0.17 | schematic |
-| mux_gain_ff_hot_3v0 | mux.gain_dev_pct | <= 0.1 % |  |  |  | 0.2496 | schematic |
-| gain_error_input_cm | gain.err_pct | -0.2 to 0.2 % | -0.01441 to -0.00177 | -0.00674 to -0.00336 | -0.02933 to -0.02079 | -0.0637 to -0.03201 | schematic |
+| gain_error_mismatch_ff_hot_3v0 | gain.err_pct | -0.2 to 0.2 % |  |  |  | -0.2796 to -0.1222 | schematic |
+| mux_gain_ff_hot_3v0 | mux.gain_dev_pct | <= 0.1 % |  |  |  | 0.3024 | schematic |
+| gain_error_input_cm | gain.err_pct | -0.2 to 0.2 % | -0.00938 to -0.003675 | -0.004905 to -0.003715 | -0.02589 to -0.01994 | -0.04891 to -0.04598 | schematic |
 | bias_readout_settling | biasread.rd_settle_pct | <= 0.1 % | 0.02136 | 0.06021 | 0.02553 | 0.01136 | schematic |
-| brownout_v | brownout.worst_v | <= 1.8 V | 1.902 | 1.946 | 1.936 | 1.859 | schematic |
-| brownout_wells | brownout.fwd_wells | <= 0 junctions | 156 | 187 | 153 | 118 | schematic |
+| brownout_v | brownout.worst_v | <= 1.8 V | 1.903 | 1.946 | 1.936 | 1.86 | schematic |
+| brownout_wells | brownout.fwd_wells | <= 0 junctions | 151 | 182 | 149 | 115 | schematic |
 | ramp_vddl_v | ramp_vddl.worst_v | <= 1.8 V | 2.79 | 2.899 | 2.635 | 2.742 | schematic |
-| ramp_vddl_wells | ramp_vddl.fwd_wells | <= 0 junctions | 43 to 60 | 42 to 45 | 18 to 45 | 20 to 31 | schematic |
-| ramp_vddl_cm | ramp_vddl.cm_err_mv | <= 25 mV | 7.697 to 7.73 | 8.63 to 8.807 | 3.374 to 3.377 | 7.133 to 7.256 | schematic |
-| ramp_vddl_gain | ramp_vddl.vod_err_mv | <= 20 mV | 0.0717 | 0.0128 to 0.1318 | 0.0749 | 0.0914 to 0.0921 | schematic |
+| ramp_vddl_wells | ramp_vddl.fwd_wells | <= 0 junctions | 43 to 57 | 39 to 45 | 19 to 41 | 16 to 30 | schematic |
+| ramp_vddl_cm | ramp_vddl.cm_err_mv | <= 25 mV | 7.284 to 7.288 | 8.54 to 8.974 | 3.505 to 3.506 | 6.945 to 7.203 | schematic |
+| ramp_vddl_gain | ramp_vddl.vod_err_mv | <= 20 mV | 0.0724 to 0.0728 | 0.0076 to 0.2569 | 0.0794 | 0.0924 to 0.093 | schematic |
 
 The project rows at the end are our own, each with its reason in signoff/bagstack.toml.
 
@@ -203,6 +211,9 @@ The project rows at the end are our own, each with its reason in signoff/bagstac
 - offset_phase_margin is the margin of the flip-around loop at a feedback factor near 0.9.
 - stress_normal_v, stress_normal_wells and stress_normal_wells_3v0 hold the stress rows on a
   short bench of full-scale steps in normal mode, at 3.6 V and at 3.0 V.
+- stress_hold_v and stress_hold_wells hold the stress rows over the gain check as the sequencer
+  runs it, with 64 clocks of READ and full scale held at 3.6 V, at ff_hot, where leakage through
+  the hold is greatest.
 - gain_error_mismatch_ff_hot_3v0 and mux_gain_ff_hot_3v0 hold the gain and mux rows at fast
   devices, 105 C and 3.0 V, and gain_error_input_cm at both ends of the input common-mode range.
 - bias_readout_settling compares the bus with VRD at the end of READ.
@@ -220,7 +231,7 @@ The model (doc/model.rst) takes its parameters from block benches at each corner
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | gain error, model (%) | -0.016 | -0.014 | -0.024 | -0.021 |
-| gain error, transistors (%) | -0.002 | -0.026 | -0.034 | -0.058 |
+| gain error, transistors (%) | -0.0003 | -0.016 | -0.029 | -0.031 |
 | open-loop gain at zero and worst over +-0.5 V a side (dB) | 97.1, 93.3 | 97.7, 94.2 | 94.1, 82.6 | 94.8, 89.9 |
 | feedback factor, OTA input capacitance (fF) | 0.177, 297 | 0.179, 309 | 0.180, 284 | 0.176, 285 |
 | crossover (MHz), phase margin (deg) | 28.3, 84.2 | 31.0, 84.2 | 23.6, 84.4 | 26.0, 84.2 |
@@ -237,9 +248,9 @@ per volt, which the model leaves out (doc/design_notes.rst).
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| gain read through the mux, deviation (%) | 0.021 | 0.012 | 0.017 | 0.049 |
-| offset readout error under 4 mismatch samples (mV) | -0.015 to +0.040 | +0.009 to +0.048 | not run | not run |
-| offset loop crossover (MHz) | 102 | 132 | 94 | 55 |
+| gain read through the mux, deviation (%) | 0.003 | 0.002 | 0.017 | 0.035 |
+| offset readout error under 4 mismatch samples (mV) | -0.014 to +0.040 | +0.019 to +0.062 | not run | not run |
+| offset loop crossover (MHz) | 103 | 133 | 94 | 55 |
 | bias reading ATB0 - ATB1 (mV) | 540.0 | 545.2 | 606.3 | 518.0 |
 | bias reading against VRD - VCL (%) | -0.044 | -0.123 | -0.034 | -0.018 |
 | bias readout enable delay after TM = 3 (ns) | 7.1 | 30.6 | 19.7 | 3.9 |
@@ -256,7 +267,7 @@ no routing, antenna or unrouted-net violation.
 
 The curves are drawn by doc/plots/make_plots.py. The step, loop-gain and PSRR curves come from
 plain ngspice runs at tt of the schematic (every block, the OTA core included, from its
-schematic, circuit of commit dc7a88a). The gain-error, stress and power-up curves come from the
+schematic, circuit of commit 42391dd). The gain-error, stress and power-up curves come from the
 sign-off run named above, with the OTA core extracted.
 
 ![Stage step response](plots/stage_step.png)
@@ -283,7 +294,7 @@ each corner.
 ![Stress map](plots/stress_map.png)
 
 The 25 most stressed devices over the stress bench at 3.6 V (normal operation at full scale,
-then the whole test sequence), at ss_cold, the corner with the highest peak (1.765 V).
+then the whole test sequence), at ss_cold, the corner with the highest peak (1.764 V).
 
 ## Layout
 
@@ -301,8 +312,10 @@ its reason and best figure in signoff/pending:
 
 - At 3.0 V the off gates of the output switches sit on the edges of the switch driver's MID
   window, which is a fixed fraction of VDDA. At fast devices and 105 C the gain error reads
-  -0.17 to -0.36 % under mismatch (limit 0.2 %) and the mux reading 0.25 % (limit 0.1 %), and
-  the stress benches at 3.0 V find up to 11 forward junctions. The specification's stress
+  -0.12 to -0.28 % under mismatch (limit 0.2 %) and the mux reading 0.30 % (limit 0.1 %), and
+  the stress benches at 3.0 V find up to 11 forward junctions. The gain check at full length
+  finds 6 at fast devices and 105 C (signoff sim stress_hold at ff_hot and 3.0 V on commit
+  42391dd). The specification's stress
   condition is 3.6 V, where there is none.
 - No supply order is yet free of overstress (Power-up).
 - The plan's switch-driver budgets (100 uA static, 1 ns edges, 1.5 ns non-overlap) are missed
