@@ -123,9 +123,7 @@ the last PH1 before HOLD, plus the OTA offset divided by the feedback factor, an
 on the bus during READ. S7 is decoded from PH2 or HOLD like S6, and its LO gate is as deep as
 that of S3, so it opens ahead of S1 with the margin that S3 has in normal operation. S7 is an
 NMOS alone, because in the readout the outputs stay near VOCM, where its gate has 1.15 V of
-drive. It has no PMOS because a PMOS there would be off at VMPH, a few millivolts above a
-full-scale output, and in a gain check it would leak into the Cs bottom plates, which have no
-other path while HOLD is high. S1, S4 and S5 close only in PH1 and never while HOLD is high, so no sampling switch
+drive. S1, S4 and S5 close only in PH1 and never while HOLD is high, so no sampling switch
 can fight the flip-around.
 
 The bias readout is TM = 3. RDP switches on the readout copy of the bias current (50 uA) for the

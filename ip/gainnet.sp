@@ -42,9 +42,9 @@ XS6PP FP P2P OUTP VMPH sky130_fd_pr__pfet_01v8 w=10.48 l=0.15 ad=3.0392 as=3.039
 XS6NN FN P2N OUTN VMNL sky130_fd_pr__nfet_01v8 w=5.24 l=0.15 ad=1.5196 as=1.5196 pd=11.06 ps=11.06 ; S6 NMOS
 XS6NP FN P2P OUTN VMPH sky130_fd_pr__pfet_01v8 w=10.48 l=0.15 ad=3.0392 as=3.0392 pd=21.54 ps=21.54 ; S6 PMOS
 * S7 FLIP-AROUND, OFFSET READOUT
-* NMOS alone, because the readout keeps the outputs near VOCM. A PMOS here is off at VMPH, a few
-* millivolts over a full-scale output, and at 105 C it leaked enough into the floating Cs bottom
-* plates to lift the summing nodes by 0.22 V over a 64-clock gain check.
+* NMOS alone, because the readout keeps the outputs near VOCM. A PMOS here would be off at VMPH,
+* a few millivolts over a full-scale output, and leak into the Cs bottom plates, which float
+* through a gain check's hold.
 XS7PN BP S7N OUTP VMNL sky130_fd_pr__nfet_01v8 w=5.24 l=0.15 ad=1.5196 as=1.5196 pd=11.06 ps=11.06 ; S7 NMOS, puts Cs in the feedback path
 XS7NN BN S7N OUTN VMNL sky130_fd_pr__nfet_01v8 w=5.24 l=0.15 ad=1.5196 as=1.5196 pd=11.06 ps=11.06 ; S7 NMOS
 
