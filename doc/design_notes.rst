@@ -827,12 +827,12 @@ load the outputs and VOCM, which are driven, and only the bottom plates float.
 We removed S7's PMOS. The flip-around carries the outputs of the offset readout, which stay
 near VOCM, where the S7 NMOS has 1.15 V of gate drive. The summing nodes now hold 0.841 to
 0.855 V through the hold at ff, 105 C, and FN comes at most 0.029 V under VMNL at the release.
-The offset readout and its loop barely move at their worst corners: 0.0023 mV of readout error
-at tt and 69.31 deg of offset loop margin at ss_cold (was 69.37 deg). At the ends of the input
-common-mode range at ff, 105 C, S1's PMOS on the input side still lifts the plates by 41 mV
-with the input at VDDA/2 + 0.3 V, and the release leaves FN 0.059 V under VMNL. These figures
+The offset readout and its loop barely move: 0.0023 mV of readout error at tt without mismatch,
+and 69.31 deg of offset loop margin at ss_cold, its lowest corner (69.37 deg before). At the
+ends of the input common-mode range at ff, 105 C, S1's PMOS on the input side still lifts the
+plates by 41 mV with the input at VDDA/2 + 0.3 V, and the release leaves FN 0.059 V under VMNL. These figures
 are from the stress_hold, offset and loop_offset benches, schematic with the extracted OTA core,
-development runs.
+development runs on the circuit of commit c81432c.
 
 A common-mode keeper for the plates during HOLD was the other way to mend the cause. The only
 level that keeps the sampled common mode is the input's own, so the keeper would be a pair of
@@ -840,15 +840,17 @@ weak switches from INP and INN. Its divider current would flow through S3 and ad
 differential error, and its long gates would kick the plates when HOLD moves. Removing the
 leaking device needed neither.
 
-Without S7's PMOS the short stress bench at ss, 105 C and 3.0 V found FP 0.1005 V over VMPH,
-which forwards the S4 and S6 PMOS drains into their n-wells, where the same run had given
-0.1000 V before. At the end of PH2, S3 and S6 open and kick the plates over VMPH, which is
-VMID + 0.458 V at 3.0 V. That corner had held with no margin, and taking S7's PMOS off the
-bottom plates tipped it. S3's PMOS is now as wide as its NMOS (5.24 um instead of 10.48 um), so that their channel
-charges roughly cancel on the bottom plates, and the same run gives 0.096 V. The settling at
-ss, 105 C reads 0.084 mV (0.075 mV before), and the gain error at ss, -40 C with the input
-common mode 0.3 V under and over VDDA/2 reads -0.005 and -0.004 %. These figures are from the
-stress_normal, stage and gain benches, schematic with the extracted OTA core, development runs.
+Without S7's PMOS the short stress bench at ss, 105 C and 3.0 V found FP 0.1005 V over VMPH
+(commit c81432c), which forwards the S4 and S6 PMOS drains into their n-wells, where the same
+run had given 0.1000 V before (commit 00df82e). At the end of PH2, S3 and S6 open and kick the
+plates over VMPH, which is VMID + 0.458 V at 3.0 V. That corner had held with no margin, and
+taking S7's PMOS off the bottom plates tipped it. S3's PMOS is now as wide as its NMOS (5.24 um
+instead of 10.48 um), so that their channel charges roughly cancel on the bottom plates, and the
+same run gives 0.096 V (commit 42391dd). There the settling at ss, 105 C reads 0.084 mV, against
+0.075 mV in the CI run of commit c81432c, and the gain error at ss, -40 C with the input common
+mode 0.3 V under and over VDDA/2 reads -0.005 and -0.004 %. These figures are from the
+stress_normal, stage and gain benches, schematic with the extracted OTA core, development runs
+unless a CI run is named.
 
 At ff, 105 C and 3.0 V, where the MID window edges sit inside the output swing, the two changes
 moved the open rows there (CI run of commit 42391dd). The gain error under mismatch went from
