@@ -821,24 +821,25 @@ held the plate at VOCM. The lower output's plate (1.31 V) was pushed to 1.05 V, 
 An operating point of the off switches on the bottom plates at that corner (OUTP 2.307 V, OUTN
 1.308 V, plates at 1.8 V) traced the charge to S7's PMOS. Its gate is off at VMPH, which sits at
 2.316 V, only 9 mV above the top output, so it passed 31 nA from OUTP into BP, and still 13 nA
-with the plates at 2.1 V. Every other off device on the plates passed under 0.1 nA. S5 and the S4 PMOS also sit on that edge, but they
-load the outputs and VOCM, which are driven, and only the bottom plates float.
+with the plates at 2.1 V. Every other off device on the plates passed under 0.1 nA. S5 and the
+S4 PMOS also sit on that edge, but they load the outputs and VOCM, which are driven, and only
+the bottom plates float.
 
-We removed S7's PMOS. The flip-around carries the outputs of the offset readout, which stay
-near VOCM, where the S7 NMOS has 1.15 V of gate drive. The summing nodes now hold 0.841 to
-0.855 V through the hold at ff, 105 C, and FN comes at most 0.029 V under VMNL at the release.
-The offset readout and its loop barely move: 0.0023 mV of readout error at tt without mismatch,
-and 69.31 deg of offset loop margin at ss_cold, its lowest corner (69.37 deg before). At the
-ends of the input common-mode range at ff, 105 C, S1's PMOS on the input side still lifts the
-plates by 41 mV with the input at VDDA/2 + 0.3 V, and the release leaves FN 0.059 V under VMNL. These figures
-are from the stress_hold, offset and loop_offset benches, schematic with the extracted OTA core,
-development runs on the circuit of commit c81432c.
+We removed S7's PMOS. The flip-around carries the outputs of the offset readout, which stay near
+VOCM, where the S7 NMOS has 1.15 V of gate drive. The summing nodes now hold 0.841 to 0.855 V
+through the hold at ff, 105 C, and FN comes at most 0.029 V under VMNL at the release. The
+offset readout and its loop barely move: 0.0023 mV of readout error at tt without mismatch, and
+69.31 deg of offset loop margin at ss_cold, its lowest corner (69.37 deg before). At the ends of
+the input common-mode range at ff, 105 C, S1's PMOS on the input side still lifts the plates by
+41 mV with the input at VDDA/2 + 0.3 V, and the release leaves FN 0.059 V under VMNL. These
+figures are from the stress_hold, offset and loop_offset benches, schematic with the extracted
+OTA core, development runs on the circuit of commit c81432c.
 
 A common-mode keeper for the plates during HOLD was the other way to mend the cause. The only
 level that keeps the sampled common mode is the input's own, so the keeper would be a pair of
-weak switches from INP and INN. Its divider current would flow through S3 and add a
-differential error, and its long gates would kick the plates when HOLD moves. Removing the
-leaking device needed neither.
+weak switches from INP and INN. Its divider current would flow through S3 and add a differential
+error, and its long gates would kick the plates when HOLD moves. Removing the leaking device
+needed neither.
 
 Without S7's PMOS the short stress bench at ss, 105 C and 3.0 V found FP 0.1005 V over VMPH
 (commit c81432c), which forwards the S4 and S6 PMOS drains into their n-wells, where the same
