@@ -11,7 +11,7 @@ the OTA offset and a copy of the bias current onto a two-wire analog test bus.
 
 | parameter | typical (tt, 3.3 V, 27 C) | over the four corners | source |
 |---|---|---|---|
-| gain | 4, -0.0003 % error | -0.031 to -0.0003 % error, -0.085 to +0.026 % with mismatch | schematic, extracted OTA core |
+| gain | 4, -0.0003 % error, within about 0.02 % of numerical error (Model) | -0.031 to -0.0003 % error, -0.085 to +0.026 % with mismatch, each within about 0.02 % of numerical error | schematic, extracted OTA core |
 | settling error 80 ns into the amplify phase, -1 V to +1 V step | 0.002 mV | 0.084 mV at most | schematic, extracted OTA core |
 | phase margin, gain of 4, 2 pF a side | 85.2 deg at 27.5 MHz | 84.5 deg at least | schematic, extracted OTA core |
 | PSRR, DC to 1 MHz, with mismatch | 75.4 dB at least | 74.2 dB at least | schematic, extracted OTA core |
@@ -56,8 +56,11 @@ The sequencer is rtl/tmseq.sv. It is routed in the stock OpenROAD flow on sky130
 
 ## Absolute maximum ratings
 
-The ratings are the conditions under which the benches hold every device at or under 1.8 V.
-Beyond them the 1.8 V devices are overstressed or a switch well conducts.
+With VDDA at 3.6 V, the ratings are the conditions under which the benches hold every device at
+or under 1.8 V. Beyond them the 1.8 V devices are overstressed or a switch well conducts. At
+3.0 V the ratings do not hold yet: switch wells conduct, and with slow devices, -40 C and the
+input common mode at the top of its range a CMFB refresh switch fails the 1.8 V rating (Open
+items).
 
 | parameter | rating | reason |
 |---|---|---|
@@ -66,7 +69,7 @@ Beyond them the 1.8 V devices are overstressed or a switch well conducts.
 | supply sequence | none rated yet | a VDDA ramp with VDDL present, a VDDL ramp after VDDA and a 1 us fall of VDDA all take devices over 1.8 V today (see Power-up) |
 | INP, INN, VOCM | VDDA/2 +- 11/72 VDDA, and within VSSA to VDDA | the MID window of the switch wells, +-0.458 V at 3.0 V |
 | PH1, PH1E, PH2, HOLD, TM0, TM1, PRE | 0 to VDDL | LO-domain gates |
-| ATB0, ATB1 | 0 to 47/72 VDDA | the bus PMOS n-well at VMPH, 2.35 V at 3.6 V |
+| ATB0, ATB1 | 0 to 1.8 V with TM = 0 | the gates of the bus and clamp NMOS sit at VSSA, read from the netlist (no bench drives the bus in normal mode); in test mode the bus is driven by the stage alone |
 | IREF | 20 uA | the only current the benches apply |
 | junction temperature | -40 to 105 C | the corners |
 
@@ -129,8 +132,8 @@ the sequencer in doc/sequencer.rst.
 
 The stage recovers from every supply order that the benches apply: 5 us after VDDA or VDDL has
 reached its level, the output common mode is within 9 mV of VOCM and the differential output
-within 0.3 mV of 4 times the input at every corner. Its devices are not yet protected while a
-supply moves, so no supply order is rated (Absolute maximum ratings).
+within 0.3 mV of 4 times a 0.125 V differential input at every corner. Its devices are not yet
+protected while a supply moves, so no supply order is rated (Absolute maximum ratings).
 
 | case | bench | recovery 5 us after the ramp | worst device, forward junctions | source |
 |---|---|---|---|---|
@@ -315,8 +318,10 @@ its reason and best figure in signoff/pending:
   -0.12 to -0.28 % under mismatch (limit 0.2 %) and the mux reading 0.30 % (limit 0.1 %), and
   the stress benches at 3.0 V find up to 11 forward junctions. The gain check at full length
   finds 6 at fast devices and 105 C (signoff sim stress_hold at ff_hot and 3.0 V on commit
-  42391dd). The specification's stress
-  condition is 3.6 V, where there is none.
+  42391dd). At 3.0 V with slow devices, -40 C and the input common mode at the top of its range,
+  a refresh switch of the CMFB's HI domain also fails the 1.8 V rating; the project's 3.0 V
+  stress benches run the input at the centre of its range. The specification's stress condition
+  is 3.6 V, where there is none.
 - No supply order is yet free of overstress (Power-up).
 - The plan's switch-driver budgets (100 uA static, 1 ns edges, 1.5 ns non-overlap) are missed
   at 330 uA, 1.67 ns and 1.24 ns. The specification's power and settling rows are met with the
