@@ -11,7 +11,7 @@ the OTA offset and a copy of the bias current onto a two-wire analog test bus.
 
 | parameter | typical (tt, 3.3 V, 27 C) | over the four corners | source |
 |---|---|---|---|
-| gain | 4, -0.0003 % error, within about 0.02 % of numerical error (Model) | -0.031 to -0.0003 % error, -0.085 to +0.026 % with mismatch, each within about 0.02 % of numerical error | schematic, extracted OTA core |
+| gain, error figures within about 0.02 % of numerical error (Model) | 4, -0.0003 % error | -0.031 to -0.0003 % error, -0.085 to +0.026 % with mismatch | schematic, extracted OTA core |
 | settling error 80 ns into the amplify phase, -1 V to +1 V step | 0.002 mV | 0.084 mV at most | schematic, extracted OTA core |
 | phase margin, gain of 4, 2 pF a side | 85.2 deg at 27.5 MHz | 84.5 deg at least | schematic, extracted OTA core |
 | PSRR, DC to 1 MHz, with mismatch | 75.4 dB at least | 74.2 dB at least | schematic, extracted OTA core |
@@ -58,9 +58,7 @@ The sequencer is rtl/tmseq.sv. It is routed in the stock OpenROAD flow on sky130
 
 With VDDA at 3.6 V, the ratings are the conditions under which the benches hold every device at
 or under 1.8 V. Beyond them the 1.8 V devices are overstressed or a switch well conducts. At
-3.0 V the ratings do not hold yet: switch wells conduct, and with slow devices, -40 C and the
-input common mode at the top of its range a CMFB refresh switch fails the 1.8 V rating (Open
-items).
+3.0 V they do not hold yet (Open items).
 
 | parameter | rating | reason |
 |---|---|---|
